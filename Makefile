@@ -1,0 +1,64 @@
+# Krevo bias macro
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+TABLES := build/gmid/nmos.grid build/gmid/pmos.grid
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# xschem wants a .xschem folder in HOME, so it gets one of its own under build/.
+XSCHEM_HOME := $(CURDIR)/build/home
+
+.PHONY: all netlists tables sizing bias test unit signoff plots clean
+
+all: netlists tables bias
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: design/%.sch design/%.sym
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+tables: $(TABLES)
+
+$(TABLES) &: gmid/sweep.tcl gmid/lut.tcl
+	tclsh gmid/sweep.tcl -out build/gmid
+
+sizing: $(TABLES)
+	tclsh gmid/size.tcl -tables build/gmid -design design/sizing.tcl -out build/sizing.txt
+
+# Run the bias bench at typical and print the six outputs
+bias: netlists
+	signoff sim signoff/krevo.toml bias --corner tt | tr ',' '\n' | grep -E '_ua=|error_pct|Not a'
+
+test: unit signoff
+
+unit: netlists tables
+	tclsh tests/gmid.test
+	tclsh tests/trim.test
+	tclsh tests/bench.test
+	tclsh tests/sizing.test
+	tclsh tests/rtrim.test
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Datasheet plots, committed as doc/*.png
+plots: netlists
+	tclsh doc/plots.tcl
+
+clean:
+	rm -rf build

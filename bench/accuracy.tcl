@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# Krevo accuracy bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root trim trim.tcl]
+source [file join $root bench krevo_run.tcl]
+
+# Trim at 27 C and 1.2 V on this corner's process
+set reference {}
+proc measure {code} {
+    global reference
+    set result [krevo::run::simulate $code 1 1.2 1.2 27]
+    if {$reference eq ""} {
+        set reference [dict get $result draw_mv]
+    }
+    krevo::run::same_draw $reference $result
+    set reading [dict get $result itest_ua]
+    puts [format "accuracy: trim code %2d itest %.4f uA" $code $reading]
+    return $reading
+}
+set code [dict get [krevo::trim::search measure] code]
+puts "accuracy: trimmed to code $code"
+
+# Read the six outputs over supply and temperature
+set worst -1.0
+foreach temperature {-40 27 85} {
+    foreach supply {1.08 1.2 1.32} {
+        foreach digital {1.08 1.2 1.32} {
+            set result [krevo::run::simulate $code 0 $supply $digital $temperature]
+            krevo::run::same_draw $reference $result
+            set currents {}
+            foreach name $krevo::run::outputs {
+                dict set currents $name [dict get $result ${name}_ua]
+            }
+            set error [krevo::run::worst_error $currents 10.0]
+            puts [format "accuracy: %4d C vdd %.2f V vddd %.2f V worst %.3f %%" $temperature $supply $digital $error]
+            if {$error > $worst} {
+                set worst $error
+                set where "$temperature C, vdd $supply V, vddd $digital V"
+            }
+        }
+    }
+}
+puts "accuracy: worst at $where"
+
+puts "trim_code = $code"
+puts [format "error_pct = %.4f" $worst]

@@ -1,0 +1,29 @@
+Krevo output matching, untrimmed
+.include $ROOT/netlist/krevo_bias.spice
+.include $ROOT/bench/krevo_tb.spice
+.option method=gear reltol=1e-4
+
+Vsup vsup 0 {vdd}
+Vddd vddd 0 {vddd}
+Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u {vddd})
+Vt4 t4 0 {vddd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vten ten_in 0 0
+
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+
+.control
+save i(v.xtb.visink0) i(v.xtb.visink3) i(v.xtb.visource0) i(v.xtb.visource1)
+tran 2n 3u
+meas tran sink0 avg i(v.xtb.visink0) from=2.5u to=3u
+meas tran sink3 avg i(v.xtb.visink3) from=2.5u to=3u
+meas tran source0 avg i(v.xtb.visource0) from=2.5u to=3u
+meas tran source1 avg i(v.xtb.visource1) from=2.5u to=3u
+let sink_pct = (sink0 - sink3)/(sink0 + sink3)*200
+let source_pct = (source0 - source1)/(source0 + source1)*200
+print sink_pct source_pct
+.endc
+.end

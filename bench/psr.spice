@@ -1,0 +1,48 @@
+Krevo supply rejection
+.include $ROOT/netlist/krevo_bias.spice
+.include $ROOT/bench/krevo_tb.spice
+.option method=gear reltol=1e-4
+
+* vdd and vddd step together through 1.08, 1.2 and 1.32 V, 3 us at each
+.param code=16
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+Vsup vsup 0 pwl(0 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
+Vddd vddd 0 pwl(0 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
+Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
+Bt4 t4 0 v={bit4}*v(vddd)
+Bt3 t3 0 v={bit3}*v(vddd)
+Bt2 t2 0 v={bit2}*v(vddd)
+Bt1 t1 0 v={bit1}*v(vddd)
+Bt0 t0 0 v={bit0}*v(vddd)
+Vten ten_in 0 0
+
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+
+.control
+save i(v.xtb.visink0) i(v.xtb.visink1) i(v.xtb.visink2) i(v.xtb.visink3)
++ i(v.xtb.visource0) i(v.xtb.visource1)
+foreach trimcode 16 31
+  alterparam code=$trimcode
+  reset
+  tran 2n 9u
+
+  * largest movement of any output, against its value at 1.2 V
+  let shift = 0
+  foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+    meas tran low avg i(v.xtb.$pin) from=2.5u to=3u
+    meas tran mid avg i(v.xtb.$pin) from=5.5u to=6u
+    meas tran high avg i(v.xtb.$pin) from=8.5u to=9u
+    compose levels values ($&low) ($&mid) ($&high)
+    let moved = (vecmax(levels) - vecmin(levels))/abs(mid)*100
+    if moved > shift
+      let shift = moved
+    end
+  end
+  let shift_pct = shift
+  echo code $trimcode
+  print shift_pct
+end
+.endc
+.end

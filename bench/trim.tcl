@@ -1,0 +1,39 @@
+#!/usr/bin/env tclsh
+# Krevo trim bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root trim trim.tcl]
+source [file join $root bench krevo_run.tcl]
+
+# Measure itest through the test pin at 27 C and 1.2 V
+set reference {}
+proc measure {code} {
+    global reference
+    set result [krevo::run::simulate $code 1]
+    if {$reference eq ""} {
+        set reference [dict get $result draw_mv]
+    }
+    krevo::run::same_draw $reference $result
+    set reading [dict get $result itest_ua]
+    puts [format "trim: code %2d itest %.4f uA" $code $reading]
+    return $reading
+}
+
+# Search the code
+set trim [krevo::trim::search measure]
+set code [dict get $trim code]
+puts [format "trim: chose code %d at %.4f uA, step %.4f uA" $code [dict get $trim reading] [dict get $trim step]]
+
+# Read all six outputs at the chosen code with test_en low
+set result [krevo::run::simulate $code 0]
+krevo::run::same_draw $reference $result
+set currents {}
+foreach name $krevo::run::outputs {
+    dict set currents $name [dict get $result ${name}_ua]
+    puts [format "trim: %s %.4f uA" $name [dict get $result ${name}_ua]]
+}
+puts "trim: the draw repeated in [expr {[dict size [dict get $trim readings]] + 1}] runs"
+
+puts "trim_code = $code"
+puts [format "draw_mv = %.6f" $reference]
+puts [format "error_pct = %.4f" [krevo::run::worst_error $currents 10.0]]

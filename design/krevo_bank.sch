@@ -1,0 +1,134 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Krevo output bank} -420 -660 0 0 0.5 0.5 {}
+T {Each output is its own instance pair, so every device gets its own mismatch draw.
+Sinks and the replica: 100 um2 mirror devices at gm/Id 8 under 1 um cascodes.
+Sources: 30 um2 mirror devices at gm/Id 8 under 1 um cascodes.
+The replica's cascode gate is switched to vcn by ten and held at vss otherwise.} -420 -600 0 0 0.25 0.25 {}
+C {iopin.sym} -380 -460 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -380 -430 0 0 {name=p2 lab=vss}
+C {ipin.sym} -380 -400 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -380 -370 0 0 {name=p4 lab=vcn}
+C {ipin.sym} -380 -340 0 0 {name=p5 lab=vbp}
+C {ipin.sym} -380 -310 0 0 {name=p6 lab=vcp}
+C {ipin.sym} -380 -280 0 0 {name=p7 lab=ten}
+C {ipin.sym} -380 -250 0 0 {name=p8 lab=ten_b}
+C {ipin.sym} -380 -220 0 0 {name=p9 lab=pd}
+C {ipin.sym} -380 -190 0 0 {name=p10 lab=pd_b}
+C {opin.sym} -380 -160 0 0 {name=p11 lab=isink0}
+C {opin.sym} -380 -130 0 0 {name=p12 lab=isink1}
+C {opin.sym} -380 -100 0 0 {name=p13 lab=isink2}
+C {opin.sym} -380 -70 0 0 {name=p14 lab=isink3}
+C {opin.sym} -380 -40 0 0 {name=p15 lab=isource0}
+C {opin.sym} -380 -10 0 0 {name=p16 lab=isource1}
+C {opin.sym} -380 20 0 0 {name=p17 lab=itest}
+T {sink cascodes} 20 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MC0 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l1 lab=isink0}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vcn}
+C {lab_pin.sym} 20 130 0 1 {name=l3 lab=s0}
+C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MC1 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l5 lab=isink1}
+C {lab_pin.sym} 180 100 0 0 {name=l6 lab=vcn}
+C {lab_pin.sym} 220 130 0 1 {name=l7 lab=s1}
+C {lab_pin.sym} 220 100 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MC2 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l9 lab=isink2}
+C {lab_pin.sym} 380 100 0 0 {name=l10 lab=vcn}
+C {lab_pin.sym} 420 130 0 1 {name=l11 lab=s2}
+C {lab_pin.sym} 420 100 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MC3 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l13 lab=isink3}
+C {lab_pin.sym} 580 100 0 0 {name=l14 lab=vcn}
+C {lab_pin.sym} 620 130 0 1 {name=l15 lab=s3}
+C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
+T {replica cascode} 820 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MCT l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=l17 lab=itest}
+C {lab_pin.sym} 780 100 0 0 {name=l18 lab=vct}
+C {lab_pin.sym} 820 130 0 1 {name=l19 lab=st}
+C {lab_pin.sym} 820 100 0 1 {name=l20 lab=vss}
+T {sink mirror devices} 20 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS0 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l21 lab=s0}
+C {lab_pin.sym} -20 400 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 20 430 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MS1 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l25 lab=s1}
+C {lab_pin.sym} 180 400 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 220 430 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 220 400 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS2 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l29 lab=s2}
+C {lab_pin.sym} 380 400 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 420 430 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 420 400 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MS3 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l33 lab=s3}
+C {lab_pin.sym} 580 400 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 620 430 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 620 400 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MST l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l37 lab=st}
+C {lab_pin.sym} 780 400 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} 820 430 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l40 lab=vss}
+T {replica gate switch} 1020 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MTGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l41 lab=vcn}
+C {lab_pin.sym} 980 100 0 0 {name=l42 lab=ten}
+C {lab_pin.sym} 1020 130 0 1 {name=l43 lab=vct}
+C {lab_pin.sym} 1020 100 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MTGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l45 lab=vcn}
+C {lab_pin.sym} 980 -200 0 0 {name=l46 lab=ten_b}
+C {lab_pin.sym} 1020 -170 0 1 {name=l47 lab=vct}
+C {lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MTOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l49 lab=vct}
+C {lab_pin.sym} 980 400 0 0 {name=l50 lab=ten_b}
+C {lab_pin.sym} 1020 430 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=vss}
+T {source mirror devices} 20 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=2.75u w=11.95u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 20 -370 0 1 {name=l55 lab=p0}
+C {lab_pin.sym} 20 -400 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP1 l=2.75u w=11.95u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 180 -400 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 220 -370 0 1 {name=l59 lab=p1}
+C {lab_pin.sym} 220 -400 0 1 {name=l60 lab=vdd}
+T {source cascodes} 20 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPC0 l=1u w=9.75u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l61 lab=p0}
+C {lab_pin.sym} -20 -200 0 0 {name=l62 lab=vcp}
+C {lab_pin.sym} 20 -170 0 1 {name=l63 lab=isource0}
+C {lab_pin.sym} 20 -200 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPC1 l=1u w=9.75u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l65 lab=p1}
+C {lab_pin.sym} 180 -200 0 0 {name=l66 lab=vcp}
+C {lab_pin.sym} 220 -170 0 1 {name=l67 lab=isource1}
+C {lab_pin.sym} 220 -200 0 1 {name=l68 lab=vdd}
+T {gate clamps at the far end of the lines} 1220 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l69 lab=vbn}
+C {lab_pin.sym} 1180 100 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 1220 130 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1220 100 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1180 -200 0 0 {name=l74 lab=pd_b}
+C {lab_pin.sym} 1220 -170 0 1 {name=l75 lab=vbp}
+C {lab_pin.sym} 1220 -200 0 1 {name=l76 lab=vdd}
+T {estimated wire load} 1420 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=vct}
+C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=vss}

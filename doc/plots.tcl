@@ -1,0 +1,155 @@
+#!/usr/bin/env tclsh
+# Datasheet plots
+#
+# Writes doc/current_temperature.png, doc/current_supply.png, doc/wakeup.png
+# and doc/trim_codes.png from ngspice runs of the schematic netlists at the
+# typical corner. Run it with make plots.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build plots]
+file mkdir $work
+set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+set env(PDK) ihp-sg13g2
+
+# Point ngspice at the kit's start-up file, on one thread
+set init [open [file join $work .spiceinit] w]
+puts $init "set num_threads=1\nset ng_nomodcheck"
+foreach library {psp103 psp103_nqs r3_cmc mosvar} {
+    puts $init "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$library.osdi"
+}
+close $init
+set env(SPICE_USERINIT_DIR) $work
+
+set header ".lib $models/cornerMOSlv.lib mos_tt
+.lib $models/cornerRES.lib res_typ
+.lib $models/cornerCAP.lib cap_typ
+.include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+"
+foreach cell {krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank} {
+    append header ".include $root/build/xschem/$cell.spice\n"
+}
+append header ".include $root/netlist/krevo_bias.spice
+.include $root/bench/krevo_tb.spice
+.option method=gear reltol=1e-4
+"
+
+# Run one deck and check its data file
+proc simulate {name body data} {
+    global work header
+    set deck [file join $work $name.sp]
+    set channel [open $deck w]
+    puts $channel "Krevo datasheet plot $name\n$header$body"
+    close $channel
+    puts "plots: running $name"
+    exec ngspice -b $deck > [file join $work $name.log] 2>@1
+    if {![file exists [file join $work $data]] || [file size [file join $work $data]] == 0} {
+        error "ngspice wrote no data for $name"
+    }
+}
+
+# Plot with gnuplot
+proc plot {name script} {
+    global root work
+    set channel [open [file join $work $name.gp] w]
+    puts $channel "set terminal pngcairo size 640,420 font 'sans,10'
+set output '[file join $root doc $name.png]'
+set grid
+set termoption noenhanced
+$script"
+    close $channel
+    exec gnuplot [file join $work $name.gp]
+    puts "plots: wrote doc/$name.png"
+}
+
+set drive "Vddd vddd 0 1.2
+Vpdn pdn_in 0 1.2
+Vt4 t4 0 1.2
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vten ten_in 0 0
+"
+
+# Output current against temperature, code 16, 1.2 V
+simulate current_temperature "Vsup vsup 0 1.2
+$drive
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.visink0) i(v.xtb.visource0)
+dc temp -40 85 5
+wrdata $work/current_temperature.dat (-i(v.xtb.visink0)*1e6) (i(v.xtb.visource0)*1e6)
+.endc
+.end" current_temperature.dat
+plot current_temperature "set xlabel 'temperature (C)'
+set ylabel 'output current (uA)'
+set title 'Untrimmed outputs at code 16, 1.2 V, typical'
+plot '$work/current_temperature.dat' using 1:2 with lines lw 2 title 'isink0', '' using 3:4 with lines lw 2 title 'isource0'"
+
+# Output current against supply, vdd and vddd together, code 16
+set supplyBody "Vsup vsup 0 1.2
+Vtie vsup vddd 0
+[string map {{Vddd vddd 0 1.2} {}} $drive]
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.visink0)
+"
+foreach temperature {-40 27 85} {
+    append supplyBody "set temp = $temperature
+dc vsup 1.08 1.32 0.01
+wrdata $work/current_supply_$temperature.dat (-i(v.xtb.visink0)*1e6)
+"
+}
+append supplyBody ".endc\n.end"
+simulate current_supply $supplyBody current_supply_27.dat
+plot current_supply "set xlabel 'vdd = vddd (V)'
+set ylabel 'isink0 (uA)'
+set title 'Supply dependence at code 16, typical'
+plot '$work/current_supply_-40.dat' using 1:2 with lines lw 2 title '-40 C', '$work/current_supply_27.dat' using 1:2 with lines lw 2 title '27 C', '$work/current_supply_85.dat' using 1:2 with lines lw 2 title '85 C'"
+
+# Wake-up after a settled power-down
+simulate wakeup "Vsup vsup 0 1.2
+[string map {{Vpdn pdn_in 0 1.2} {Vpdn pdn_in 0 pwl(0 0 2u 0 2.0002u 1.2)}} $drive]
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.visink0) i(v.xtb.visource0)
+tran 1n 3.5u
+wrdata $work/wakeup.dat ((time-2u)*1e9) (-i(v.xtb.visink0)*1e6) (i(v.xtb.visource0)*1e6)
+.endc
+.end" wakeup.dat
+plot wakeup "set xlabel 'time after pd_n rises (ns)'
+set ylabel 'output current (uA)'
+set title 'Wake-up at code 16, 1.2 V, 27 C, typical'
+set xrange \[-100:1500\]
+plot '$work/wakeup.dat' using 2:4 with lines lw 2 title 'isink0', '' using 2:6 with lines lw 2 title 'isource0'"
+
+# itest against trim code
+set trimBody "Vsup vsup 0 1.2
+Vddd vddd 0 1.2
+Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u 1.2)
+.param code=0
+Vt4 t4 0 {floor(code/16)*1.2}
+Vt3 t3 0 {(floor(code/8)-2*floor(code/16))*1.2}
+Vt2 t2 0 {(floor(code/4)-2*floor(code/8))*1.2}
+Vt1 t1 0 {(floor(code/2)-2*floor(code/4))*1.2}
+Vt0 t0 0 {(code-2*floor(code/2))*1.2}
+Vten ten_in 0 1.2
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+echo > $work/trim_codes.dat
+foreach code \$codes
+  alterparam code=\$code
+  reset
+  tran 2n 3u
+  meas tran itest avg i(v.xtb.vitest) from=2.5u to=3u
+  echo \$code \"\$&itest\" >> $work/trim_codes.dat
+end
+.endc
+.end"
+simulate trim_codes $trimBody trim_codes.dat
+plot trim_codes "set xlabel 'trim code'
+set ylabel 'itest (uA)'
+set title 'Trim characteristic at 1.2 V, 27 C, typical'
+set xrange \[-1:32\]
+plot '$work/trim_codes.dat' using 1:(-\$2*1e6) with linespoints lw 2 pt 7 title 'itest', 10 with lines dt 2 title '10 uA'"

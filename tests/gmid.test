@@ -1,0 +1,230 @@
+# gm/Id lookup and sizing tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {pass skip error}
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases gmid]
+source [file join [file dirname $here] gmid size.tcl]
+
+set good [gmid::load_device [file join $cases good] nmos]
+
+# Compare numbers to a relative tolerance
+proc near {value expected {tolerance 1e-12}} {
+    expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-300)}
+}
+
+proc lerp {low high fraction} {
+    expr {$low + $fraction * ($high - $low)}
+}
+
+# Load errors
+proc loadError {folder} {
+    set status [catch {gmid::load_device [file join $::cases $folder] nmos} message]
+    if {!$status} {
+        return "loaded without error"
+    }
+    return $message
+}
+
+# table points
+
+test point-1 {a table point returns the table value exactly} -body {
+    list [expr {[gmid::lookup $good id 0.13 0 0.4 0.3] == 4e-6}] \
+        [expr {[gmid::lookup $good gm 0.987 0.5 0.8 0.6] == 2.75e-5}] \
+        [expr {[gmid::lookup $good gds 0.987 0 0.2 0.6] == 5e-9}] \
+        [expr {[gmid::lookup $good cgg 0.13 0.5 0.6 0.3] == 1.3e-15}]
+} -result {1 1 1 1}
+
+test point-2 {gm/id and id/w at a table point} -body {
+    list [expr {[gmid::lookup $good gm/id 0.13 0 0.6 0.6] == 2.4e-4 / 2.4e-5}] \
+        [expr {[gmid::lookup $good id/w 0.987 0.5 0.4 0.3] == 4e-7 / 2.0}]
+} -result {1 1}
+
+# interpolation
+
+test between-1 {a point between vgs lines lies between its neighbours} -body {
+    set low [gmid::lookup $good id 0.13 0 0.4 0.3]
+    set high [gmid::lookup $good id 0.13 0 0.6 0.3]
+    set value [gmid::lookup $good id 0.13 0 0.45 0.3]
+    list [expr {$value > $low && $value < $high}] [near $value [lerp 4e-6 2e-5 0.25]]
+} -result {1 1}
+
+test between-2 {a point between lines on every axis is the multilinear interpolation} -body {
+    # l 0.34425 is a quarter, vsb 0.1 a fifth, vgs 0.45 a quarter and vds 0.45 half of a step
+    set tl 0.25
+    set tsb 0.2
+    set tgs 0.25
+    set tds 0.5
+    # id at vgs 0.4 and 0.6, vds 0.3 and 0.6 for each (vsb, l)
+    set corners {
+        {0 0.13} {4e-6 2e-5 4.8e-6 2.4e-5}
+        {0 0.987} {8e-7 4e-6 8.8e-7 4.4e-6}
+        {0.5 0.13} {2e-6 1e-5 2.4e-6 1.2e-5}
+        {0.5 0.987} {4e-7 2e-6 4.4e-7 2.2e-6}
+    }
+    foreach {key ids} $corners {
+        lassign $ids a b c d
+        set plane($key) [lerp [lerp $a $b $tgs] [lerp $c $d $tgs] $tds]
+    }
+    set expected [lerp \
+        [lerp $plane(0\ 0.13) $plane(0\ 0.987) $tl] \
+        [lerp $plane(0.5\ 0.13) $plane(0.5\ 0.987) $tl] $tsb]
+    set value [gmid::lookup $good id 0.34425 0.1 0.45 0.45]
+    set lowest 4e-7
+    set highest 2.4e-5
+    list [near $value $expected] [expr {$value > $lowest && $value < $highest}]
+} -result {1 1}
+
+test between-3 {gm/id interpolates linearly between table points} -body {
+    near [gmid::lookup $good gm/id 0.987 0 0.5 0.3] [lerp 22 12 0.5] 1e-9
+} -result 1
+
+test range-1 {a point outside the table is an error} -body {
+    gmid::lookup $good id 1.5 0 0.4 0.3
+} -returnCodes error -result {l 1.5 is outside the table range 0.13 .. 0.987}
+
+test range-2 {an unknown quantity is an error} -body {
+    gmid::lookup $good gain 0.13 0 0.4 0.3
+} -returnCodes error -match glob -result {unknown quantity "gain"*}
+
+# gm/Id search
+
+test search-1 {the vgs of a gm/id between two vgs lines} -body {
+    near [gmid::vgs_for_gmid $good 15 0.13 0 0.3] 0.5 1e-9
+} -result 1
+
+test search-2 {the vgs of a gm/id between vds lines and at the long table} -body {
+    list [near [gmid::vgs_for_gmid $good 15 0.13 0 0.45] 0.5 1e-9] \
+        [near [gmid::vgs_for_gmid $good 17 0.987 0 0.6] 0.5 1e-9] \
+        [near [gmid::vgs_for_gmid $good 22 0.987 0 0.3] 0.4 1e-9]
+} -result {1 1 1}
+
+test search-3 {the found vgs gives back the stated gm/id} -body {
+    set vgs [gmid::vgs_for_gmid $good 13.7 0.5 0.3 0.4]
+    near [gmid::lookup $good gm/id 0.5 0.3 $vgs 0.4] 13.7 1e-9
+} -result 1
+
+test search-4 {a gm/id above the table is an error} -body {
+    gmid::vgs_for_gmid $good 30 0.13 0 0.3
+} -returnCodes error -match glob -result {gm/id 30 is outside the table range 5 .. 25 *}
+
+test search-5 {a gm/id below the table is an error} -body {
+    gmid::vgs_for_gmid $good 3 0.13 0 0.3
+} -returnCodes error -match glob -result {gm/id 3 is outside the table range*}
+
+# broken tables
+
+test broken-1 {a word in place of a number names the file and the value} -body {
+    loadError word
+} -match glob -result "*word/nmos_vsb0_l0.13.tbl:5: \"abc\" in column gm is not a finite number"
+
+test broken-2 {a value that is not finite names the file} -body {
+    loadError nan
+} -match glob -result "*nan/nmos_vsb0_l0.13.tbl:10: \"nan\" in column gds is not a finite number"
+
+test broken-3 {a short row names the file and the line} -body {
+    loadError short
+} -match glob -result "*short/nmos_vsb0_l0.13.tbl:8: 5 values, expected 6"
+
+test broken-4 {a missing grid point names the file} -body {
+    loadError hole
+} -match glob -result "*hole/nmos_vsb0_l0.13.tbl: short table, 7 of 8 points, first missing at vgs 0.6 vds 0.6"
+
+test broken-5 {a missing table is named} -body {
+    loadError missing
+} -match glob -result "missing table *missing/nmos_vsb0_l0.987.tbl"
+
+test broken-6 {a missing grid file is named} -body {
+    gmid::load_device [file join $cases good] pmos
+} -returnCodes error -match glob -result "missing grid file *good/pmos.grid"
+
+# design files
+
+test design-1 {SPICE suffixes} -body {
+    lmap text {10u 500n 4u 500m 2.5p 1meg 0.25 1e-6 2e3n} {expr {[gmid::spice_value $text]}}
+} -result {1e-5 5e-7 4e-6 0.5 2.5e-12 1000000.0 0.25 1e-6 2e-6}
+
+test design-2 {an unknown suffix is an error} -body {
+    gmid::spice_value 10x
+} -returnCodes error -result {"10x" is not a number}
+
+test design-3 {a design call becomes one record} -body {
+    set devices [gmid::design_script {
+        device krevo_bank {MS0 MS1} nmos -gmid 8 -id 10u -l 5u -vds 0.25 -vsb 0
+    } inline]
+    set record [lindex $devices 0]
+    list [llength $devices] [dict get $record cell] [dict get $record instances] \
+        [near [dict get $record l] 5.0] [near [dict get $record id] 1e-5]
+} -result {1 krevo_bank {MS0 MS1} 1 1}
+
+test design-4 {a design error names the line} -body {
+    gmid::design_script "# sizing\ndevice c M1 nmos -gmid 8 -id 1u -l 1u -vds 0.3\ndevice c M2 nmos -gmid 8 -l 1u -vds 0.3\n" inline
+} -returnCodes error -result {inline:3: c M2: option -id is missing}
+
+test design-5 {an instance listed twice is an error} -body {
+    gmid::design_script "device c M1 nmos -gmid 8 -id 1u -l 1u -vds 0.3\ndevice c {M2 M1} pmos -gmid 8 -id 1u -l 1u -vds 0.3\n" inline
+} -returnCodes error -result {inline:2: c M1 is listed twice}
+
+test design-6 {an unknown type is an error} -body {
+    gmid::design_script "device c M1 npn -gmid 8 -id 1u -l 1u -vds 0.3" inline
+} -returnCodes error -result {inline:1: type "npn" must be nmos or pmos}
+
+test design-7 {a length without a suffix is rejected} -body {
+    gmid::design_script "device c M1 nmos -gmid 8 -id 1u -l 4 -vds 0.3" inline
+} -returnCodes error -result {inline:1: c M1: -l 4 is longer than 1 mm, a suffix such as 4u is missing}
+
+# sizing
+
+set tables [file join $cases good]
+
+test size-1 {W is id over id/W, rounded to 0.05 um} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 2u -l 0.987u -vds 0.6" inline]
+    set size [dict get [gmid::size_devices $devices $tables {}] c M1]
+    # id/W at vgs 0.5 is the mean of 8.8e-7 and 4.4e-6 over w 2
+    set density [expr {(8.8e-7 + 4.4e-6) / 2 / 2}]
+    list [near [dict get $size vgs] 0.5 1e-9] [near [dict get $size idw] $density 1e-9] \
+        [dict get $size w] [dict get $size note]
+} -result {1 1 1.5 {}}
+
+test size-2 {W never falls below 0.15 um} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 6 -id 10n -l 0.13u -vds 0.3" inline]
+    dict get [gmid::size_devices $devices $tables {}] c M1 w
+} -result 0.15
+
+test size-3 {a device longer than the tables has its id/W scaled by 0.987/L} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 2u -vds 0.6" inline]
+    set long [dict get [gmid::size_devices $devices $tables] c M1]
+    set vgs [gmid::vgs_for_gmid $good 17 0.987 0 0.6]
+    set density [gmid::lookup $good id/w 0.987 0 $vgs 0.6]
+    set expected [expr {$density * 0.987 / 2}]
+    set width [expr {max(0.15, round(1e-6 / $expected / 0.05) * 0.05)}]
+    list [near [dict get $long vgs] $vgs] [near [dict get $long idw] $expected] \
+        [near [dict get $long w] $width 1e-9] [dict get $long l]
+} -match glob -output "*note: c M1: l 2 um is longer than the longest table, so it is sized from the 0.987 um table with id/W scaled by 0.987/2\n*" \
+    -result {1 1 1 2.0}
+
+test size-4 {a device at the longest table is not scaled} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 0.987u -vds 0.6" inline]
+    dict get [gmid::size_devices $devices $tables] c M1 note
+} -output "*c *M1 *nmos*" -match glob -result {}
+
+test size-5 {instances that share a call share the size} -body {
+    set devices [gmid::design_script "device c {MA MB} nmos -gmid 12 -id 3u -l 0.5u -vds 0.45 -vsb 0.2" inline]
+    set result [gmid::size_devices $devices $tables {}]
+    expr {[dict get $result c MA w] == [dict get $result c MB w] && [dict get $result c MA w] >= 0.15}
+} -result 1
+
+test size-6 {a device shorter than the tables is an error} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 12 -id 3u -l 0.1u -vds 0.45" inline]
+    gmid::size_devices $devices $tables {}
+} -returnCodes error -result {c M1: l 0.1 um is shorter than the shortest table (0.13 um)}
+
+# summary
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+cleanupTests
+puts "gmid.test: $passed passed, $failed failed, $skipped skipped"
+exit [expr {$failed > 0 || $skipped > 0 || $passed == 0}]
