@@ -6,19 +6,9 @@ source [file join $root trim trim.tcl]
 source [file join $root bench krevo_run.tcl]
 
 # Trim at 27 C and 1.2 V on this corner's process
-set reference {}
-proc measure {code} {
-    global reference
-    set result [krevo::run::simulate $code 1 1.2 1.2 27]
-    if {$reference eq ""} {
-        set reference [dict get $result draw_mv]
-    }
-    krevo::run::same_draw $reference $result
-    set reading [dict get $result itest_ua]
-    puts [format "accuracy: trim code %2d itest %.4f uA" $code $reading]
-    return $reading
-}
-set code [dict get [krevo::trim::search measure] code]
+set trim [krevo::run::trim accuracy]
+set code [dict get $trim code]
+set reference [dict get $trim draw_mv]
 puts "accuracy: trimmed to code $code"
 
 # Read the six outputs over supply and temperature

@@ -128,3 +128,26 @@ proc krevo::run::same_draw {reference result} {
         error "mismatch draw changed between runs: $reference mV, then $draw mV"
     }
 }
+
+# Trim itest at 27 C and 1.2 V with the production search
+# Returns the search's dict with the run's draw reference added.
+proc krevo::run::trim {label} {
+    variable reference {}
+    variable traceLabel $label
+    set result [::krevo::trim::search ::krevo::run::read_itest]
+    dict set result draw_mv $reference
+    return $result
+}
+
+proc krevo::run::read_itest {code} {
+    variable reference
+    variable traceLabel
+    set result [simulate $code 1 1.2 1.2 27]
+    if {$reference eq ""} {
+        set reference [dict get $result draw_mv]
+    }
+    same_draw $reference $result
+    set reading [dict get $result itest_ua]
+    puts [format "%s: code %2d itest %.4f uA" $traceLabel $code $reading]
+    return $reading
+}

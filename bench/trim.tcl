@@ -5,23 +5,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
 source [file join $root bench krevo_run.tcl]
 
-# Measure itest through the test pin at 27 C and 1.2 V
-set reference {}
-proc measure {code} {
-    global reference
-    set result [krevo::run::simulate $code 1]
-    if {$reference eq ""} {
-        set reference [dict get $result draw_mv]
-    }
-    krevo::run::same_draw $reference $result
-    set reading [dict get $result itest_ua]
-    puts [format "trim: code %2d itest %.4f uA" $code $reading]
-    return $reading
-}
-
-# Search the code
-set trim [krevo::trim::search measure]
+# Search the code through the test pin
+set trim [krevo::run::trim trim]
 set code [dict get $trim code]
+set reference [dict get $trim draw_mv]
 puts [format "trim: chose code %d at %.4f uA, step %.4f uA" $code [dict get $trim reading] [dict get $trim step]]
 
 # Read all six outputs at the chosen code with test_en low

@@ -63,7 +63,7 @@ At typical, code 16 gives 9.75 uA, code 0 gives 8.02 uA and code 31 gives 12.12 
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/krevo.toml`` on the schematic, at the corners tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V).
+Every figure below comes from ``signoff run signoff/krevo.toml`` on the schematic, or, for the per-corner split of a row that run reports as a worst case and for matching at slow and fast, from ``signoff sim signoff/krevo.toml BENCH --corner CORNER`` on the same decks and seeds, at the corners tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V).
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +81,11 @@ Every figure below comes from ``signoff run signoff/krevo.toml`` on the schemati
      - 26.10%
      - 5% at tt, 30%
    * - Trimmed output error
-     - 30 mismatch samples, worst of six outputs
+     - worst of six outputs; 30 mismatch samples at tt, nominal at slow and fast
      - 1.71%
-     -
-     -
-     - 3%
+     - 0.03% (code 31)
+     - 0.46% (code 1)
+     - 3% at tt
    * - Trimmed output error over supply and temperature
      - trimmed at 27 C and 1.2 V; 1.08 to 1.32 V, -40 to 85 C, vddd 1.08 to 1.32 V
      - 5.97%

@@ -24,7 +24,7 @@ The current is set by a constant-gm core whose resistor is a five-bit trimmed rs
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads, made by `signoff run signoff/krevo.toml` (which `make test` calls), with the corners of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Mismatch rows use the fixed seeds that signoff supplies. Rows that are not met are listed in signoff/pending with their best figure.
+Every figure is from the schematic netlists with estimated wire loads, made by `signoff run signoff/krevo.toml` (which `make test` calls). Where that run reports only the worst corner of a row, and for the matching rows at slow and fast, which it runs at tt alone, the figures come from `signoff sim signoff/krevo.toml BENCH --corner CORNER` on the same decks and seeds. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Mismatch rows use the fixed seeds that signoff supplies. Rows that are not met are listed in signoff/pending with their best figure.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure is from the schematic netlists with estimated wire loads, made by `
 | Core current after a 1 ms ramp, 10 samples | at least 5 uA | 9.82 uA | 7.79 uA | 12.60 uA | met |
 | Injector current once released, 10 samples | 100 nA | 0.57 nA | 0.001 nA | 25.9 nA | met |
 | Core loop gain peak (loop) | 0.8 | 0.494 | 0.510 | 0.489 | met |
-| Trimmed error, 30 samples (trim) | 3% at tt | 1.71% | | | met |
+| Trimmed error, 30 samples at tt, nominal at slow and fast (trim) | 3% at tt | 1.71% | 0.03% (code 31) | 0.46% (code 1) | met |
 | Trimmed error over supply and temperature (accuracy) | 12% | 5.97% | 6.04% | 5.16% | met |
 | Output movement over 1.08 to 1.32 V (supply) | 3% | 8.27% | 10.23% | 6.91% | not met |
 | Sink matching sigma, 30 samples | 1% | 0.44% | 0.59% | 0.34% | met on the schematic |
