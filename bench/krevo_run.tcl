@@ -139,6 +139,7 @@ proc krevo::run::trim {label} {
     return $result
 }
 
+# Read itest at one code and check the draw
 proc krevo::run::read_itest {code} {
     variable reference
     variable traceLabel
