@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan against the specification added three cases (R1 to R3). Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Figures are from the schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan against the specification added three cases (R1 to R3). Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Figures are from the schematic: bench figures come from ``signoff run signoff/krevo.toml`` (or ``signoff sim signoff/krevo.toml BENCH --corner CORNER`` on the same decks for a per-corner split), and those marked scratch from ngspice decks outside the project, as doc/failures.rst describes.
 
 .. list-table::
    :header-rows: 1
