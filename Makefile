@@ -4,16 +4,19 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank
+CELLS := krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-TABLES := build/gmid/nmos.grid build/gmid/pmos.grid
+TABLES := build/gmid/nmos.grid build/gmid/pmos.grid build/gmid/long/nmos.grid build/gmid/long/pmos.grid
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := krevo_bank krevo_inputs krevo_rtrim krevo_casgen
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 # xschem wants a .xschem folder in HOME, so it gets one of its own under build/.
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists tables sizing bias test unit signoff plots clean
+.PHONY: all netlists layout tables sizing bias test unit signoff plots clean
 
 all: netlists tables bias
 
@@ -26,10 +29,25 @@ build/xschem/%.spice: design/%.sch design/%.sym
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# A leaf's layout takes its sizes from the leaf's netlist
+$(LAYOUTS): build/layout/%.gds: build/xschem/%.spice
+
+# Each leaf's script writes CELL.gds into the folder that Magic runs in.
+# Magic exits with 0 even when a script stops on an error, and waits at its
+# prompt unless stdin is closed, so the rule closes stdin and checks the GDS.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@; see its output above"; exit 1; }
+
 tables: $(TABLES)
 
+# Both table sets come from one sweep, on every core unless JOBS is set
 $(TABLES) &: gmid/sweep.tcl gmid/lut.tcl
-	tclsh gmid/sweep.tcl -out build/gmid
+	tclsh gmid/sweep.tcl -out build/gmid $(if $(JOBS),-jobs $(JOBS))
 
 sizing: $(TABLES)
 	tclsh gmid/size.tcl -tables build/gmid -design design/sizing.tcl -out build/sizing.txt
@@ -42,12 +60,14 @@ test: unit signoff
 
 unit: netlists tables
 	tclsh tests/gmid.test
+	tclsh tests/gmidlong.test
 	tclsh tests/trim.test
 	tclsh tests/bench.test
 	tclsh tests/sizing.test
 	tclsh tests/rtrim.test
+	tclsh tests/rules.test
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -8,7 +8,6 @@ source [file join $root bench krevo_run.tcl]
 # Trim at 27 C and 1.2 V on this corner's process
 set trim [krevo::run::trim accuracy]
 set code [dict get $trim code]
-set reference [dict get $trim draw_mv]
 puts "accuracy: trimmed to code $code"
 
 # Read the six outputs over supply and temperature
@@ -17,7 +16,6 @@ foreach temperature {-40 27 85} {
     foreach supply {1.08 1.2 1.32} {
         foreach digital {1.08 1.2 1.32} {
             set result [krevo::run::simulate $code 0 $supply $digital $temperature]
-            krevo::run::same_draw $reference $result
             set currents {}
             foreach name $krevo::run::outputs {
                 dict set currents $name [dict get $result ${name}_ua]
@@ -31,6 +29,7 @@ foreach temperature {-40 27 85} {
         }
     }
 }
+krevo::run::stop
 puts "accuracy: worst at $where"
 
 puts "trim_code = $code"

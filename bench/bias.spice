@@ -23,18 +23,18 @@ Vten ten_in 0 0
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
-save i(v.xtb.vidd) i(vsup) i(v.xtb.visink0) i(v.xtb.visink1) i(v.xtb.visink2)
-+ i(v.xtb.visink3) i(v.xtb.visource0) i(v.xtb.visource1)
+save i(v.xtb.xfix.vidd) i(vsup) i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2)
++ i(v.xtb.xfix.visink3) i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
 tran 2n 5u
 
 * average the last microsecond
-meas tran sink0 avg i(v.xtb.visink0) from=4u to=5u
-meas tran sink1 avg i(v.xtb.visink1) from=4u to=5u
-meas tran sink2 avg i(v.xtb.visink2) from=4u to=5u
-meas tran sink3 avg i(v.xtb.visink3) from=4u to=5u
-meas tran source0 avg i(v.xtb.visource0) from=4u to=5u
-meas tran source1 avg i(v.xtb.visource1) from=4u to=5u
-meas tran pin avg i(v.xtb.vidd) from=4u to=5u
+meas tran sink0 avg i(v.xtb.xfix.visink0) from=4u to=5u
+meas tran sink1 avg i(v.xtb.xfix.visink1) from=4u to=5u
+meas tran sink2 avg i(v.xtb.xfix.visink2) from=4u to=5u
+meas tran sink3 avg i(v.xtb.xfix.visink3) from=4u to=5u
+meas tran source0 avg i(v.xtb.xfix.visource0) from=4u to=5u
+meas tran source1 avg i(v.xtb.xfix.visource1) from=4u to=5u
+meas tran pin avg i(v.xtb.xfix.vidd) from=4u to=5u
 meas tran supply avg i(vsup) from=4u to=5u
 
 * print the six outputs in uA

@@ -2,8 +2,9 @@
 
 namespace eval krevo::run {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable count 0
     variable outputs {isink0 isink1 isink2 isink3 isource0 isource1}
+    variable session {}
+    variable sentinel krevo_run_done
 }
 
 # Read "name = number" lines from an ngspice log
@@ -48,106 +49,163 @@ proc krevo::run::worst_error {currents target} {
     return $worst
 }
 
-# Write one transient deck of the macro at a trim code
-# The macro is released from power-down at 0.2 us and read over 2.5 to 3 us.
-# Each run loads the same mismatch draw from the header's seed, and prints the
-# threshold offset of the replica mirror device so that the caller can check it.
-proc krevo::run::deck {file code testEnable supply digital temperature} {
-    variable root
-    variable outputs
-    set bits {}
-    foreach weight {16 8 4 2 1} {
-        lappend bits [expr {($code & $weight) ? 1 : 0}]
+# Check the temperature that ngspice reports for an analysis
+proc krevo::run::check_temperature {text temperature} {
+    set seen [regexp -all -inline {Doing analysis at TEMP = ([-0-9.e+]+)} $text]
+    if {[llength $seen] == 0} {
+        error "ngspice reported no analysis temperature"
     }
-    lassign $bits bit4 bit3 bit2 bit1 bit0
+    foreach {line value} $seen {
+        if {abs($value - $temperature) > 1e-6} {
+            error "ngspice ran at $value C, not $temperature C"
+        }
+    }
+}
+
+# Write the deck of a session
+# Code, supplies and test enable are parameters, so that one ngspice process
+# can run every reading of a sample and keep its mismatch draw. The macro is
+# released from power-down at 0.2 us and read over 2.5 to 3 us.
+proc krevo::run::deck {file} {
+    variable root
+
+    # A drawn top comes in the signoff netlist, so the project's own top
+    # level is read only where that netlist has none.
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set cells [read $channel]
+    close $channel
+    set top {}
+    if {![regexp -nocase -line {^\s*\.subckt\s+krevo_bias\s} $cells]} {
+        set top ".include $root/netlist/krevo_bias.spice"
+    }
+
     set channel [open $file w]
-    puts $channel "Krevo command-bench run at code $code
+    puts $channel "Krevo command-bench session
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $root/netlist/krevo_bias.spice
+$top
 .include $root/bench/krevo_tb.spice
-.temp $temperature
 .option method=gear reltol=1e-4
 
-Vsup vsup 0 $supply
-Vddd vddd 0 $digital
-Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u $digital)
-Vt4 t4 0 [expr {$bit4*$digital}]
-Vt3 t3 0 [expr {$bit3*$digital}]
-Vt2 t2 0 [expr {$bit2*$digital}]
-Vt1 t1 0 [expr {$bit1*$digital}]
-Vt0 t0 0 [expr {$bit0*$digital}]
-Vten ten_in 0 [expr {$testEnable*$digital}]
+.param code=16 supply=1.2 digital=1.2 testen=0
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+Vsup vsup 0 {supply}
+Vddd vddd 0 {digital}
+Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u {digital})
+Vt4 t4 0 {bit4*digital}
+Vt3 t3 0 {bit3*digital}
+Vt2 t2 0 {bit2*digital}
+Vt1 t1 0 {bit1*digital}
+Vt0 t0 0 {bit0*digital}
+Vten ten_in 0 {testen*digital}
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
-
-.control
-tran 2n 3u
-meas tran itest avg i(v.xtb.vitest) from=2.5u to=3u"
-    foreach name $outputs {
-        puts $channel "meas tran $name avg i(v.xtb.v$name) from=2.5u to=3u"
-    }
-    puts $channel "let itest_ua = -itest*1e6
-let isink0_ua = -isink0*1e6
-let isink1_ua = -isink1*1e6
-let isink2_ua = -isink2*1e6
-let isink3_ua = -isink3*1e6
-let isource0_ua = isource0*1e6
-let isource1_ua = isource1*1e6
-let draw_mv = @n.xtb.xdut.xbank.xmst.nsg13_lv_nmos\[delvto\]*1e3
-print itest_ua isink0_ua isink1_ua isink2_ua isink3_ua isource0_ua isource1_ua draw_mv
-.endc
 .end"
     close $channel
 }
 
-# Run one deck and return its currents in uA and the draw reference
-proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperature 27}} {
-    variable count
-    variable outputs
-    incr count
-    set base [file join $::env(SIGNOFF_DIR) run$count]
-    deck $base.sp $code $testEnable $supply $digital $temperature
-    if {[catch {exec ngspice -b $base.sp > $base.log 2>@1} message]} {
-        error "ngspice failed on $base.sp: $message"
+# Start the session of this sample
+proc krevo::run::start {} {
+    variable session
+    if {$session ne {}} {
+        error "a session is already running"
     }
-    set channel [open $base.log]
-    set text [read $channel]
-    close $channel
-    set names [list itest_ua draw_mv]
-    foreach name $outputs {
-        lappend names ${name}_ua
-    }
-    return [figures $text $names]
+    set file [file join $::env(SIGNOFF_DIR) session.sp]
+    deck $file
+    set session [open |[list ngspice -p $file 2>@1] r+]
+    fconfigure $session -buffering line
+    command "echo session started"
 }
 
-# Check that a run carries the first run's mismatch draw
-proc krevo::run::same_draw {reference result} {
-    set draw [dict get $result draw_mv]
-    if {$draw != $reference} {
-        error "mismatch draw changed between runs: $reference mV, then $draw mV"
+# Send one command and return what ngspice printed for it
+# A sentinel echoed after the command marks the end of its output.
+proc krevo::run::command {text} {
+    variable session
+    variable sentinel
+    puts $session $text
+    puts $session "echo $sentinel"
+    set output {}
+    while {1} {
+        if {[gets $session line] < 0} {
+            catch {close $session}
+            set session {}
+            error "ngspice stopped during \"$text\": [string range $output end-2000 end]"
+        }
+        if {$line eq $sentinel} {
+            break
+        }
+        append output $line \n
     }
+    set failure [failure $output]
+    if {$failure ne {}} {
+        error "ngspice failed during \"$text\": $failure"
+    }
+    return $output
+}
+
+# Find the first line of ngspice output that voids a run
+proc krevo::run::failure {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted} $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
+}
+
+# End the session
+proc krevo::run::stop {} {
+    variable session
+    if {$session eq {}} {
+        return
+    }
+    puts $session quit
+    catch {close $session}
+    set session {}
+}
+
+# Run one reading and return its currents in uA
+proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperature 27}} {
+    variable session
+    variable outputs
+    if {$session eq {}} {
+        start
+    }
+    foreach {name value} [list code $code testen $testEnable supply $supply digital $digital] {
+        command "alterparam $name=$value"
+    }
+    command reset
+    command "option temp=$temperature"
+    set text [command "tran 2n 3u"]
+    check_temperature $text $temperature
+
+    set names itest_ua
+    command "meas tran itest avg i(v.xtb.xfix.vitest) from=2.5u to=3u"
+    command "let itest_ua = -itest*1e6"
+    foreach name $outputs {
+        command "meas tran $name avg i(v.xtb.xfix.v$name) from=2.5u to=3u"
+        if {[string match isink* $name]} {
+            command "let ${name}_ua = -$name*1e6"
+        } else {
+            command "let ${name}_ua = $name*1e6"
+        }
+        lappend names ${name}_ua
+    }
+    return [figures [command "print [join $names]"] $names]
 }
 
 # Trim itest at 27 C and 1.2 V with the production search
-# Returns the search's dict with the run's draw reference added.
 proc krevo::run::trim {label} {
-    variable reference {}
     variable traceLabel $label
-    set result [::krevo::trim::search ::krevo::run::read_itest]
-    dict set result draw_mv $reference
-    return $result
+    return [::krevo::trim::search ::krevo::run::read_itest]
 }
 
-# Read itest at one code and check the draw
+# Read itest at one code
 proc krevo::run::read_itest {code} {
-    variable reference
     variable traceLabel
     set result [simulate $code 1 1.2 1.2 27]
-    if {$reference eq ""} {
-        set reference [dict get $result draw_mv]
-    }
-    same_draw $reference $result
     set reading [dict get $result itest_ua]
     puts [format "%s: code %2d itest %.4f uA" $traceLabel $code $reading]
     return $reading

@@ -1,22 +1,23 @@
 Krevo core loop gain
 .option method=gear reltol=1e-4
 
-* The loop is broken at the gate of the core's mirror device (vpgm), which is
-* closed at DC by a 1 GH choke and driven in AC through 1 F. The other blocks
-* load vpg and vng as they do in the macro.
+* The loop is broken at the gate of the core's wide device (vpgm), which is
+* closed at DC by a 1 GH choke and driven in AC through 1 F. The other leaves
+* load vpg and vng as they do in the macro, and pd_n and the trim bits come
+* through kit buffers on vddd.
 Vsup vdd 0 {vdd}
-Vpd pd 0 0
-Vpdb pd_b 0 {vdd}
-Vtrim4 trim4 0 {vddd}
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-Vten ten 0 0
-Vtenb ten_b 0 {vdd}
+Vddd vddd 0 {vddd}
+Xbuf_pd pd_n vddd vddd 0 sg13g2_buf_1
+Xbuf_t4 trim4 vddd vddd 0 sg13g2_buf_1
+Xbuf_t3 trim3 0 vddd 0 sg13g2_buf_1
+Xbuf_t2 trim2 0 vddd 0 sg13g2_buf_1
+Xbuf_t1 trim1 0 vddd 0 sg13g2_buf_1
+Xbuf_t0 trim0 0 vddd 0 sg13g2_buf_1
+Xbuf_te test_en 0 vddd 0 sg13g2_buf_1
 
-Xcore vdd 0 vpg vpgm vng rs rb pd pd_b krevo_core
-Xrtrim rs rb 0 trim4 trim3 trim2 trim1 trim0 krevo_rtrim
+Xinputs vdd 0 pd_n test_en pd pd_b ten ten_b krevo_inputs
+Xcore vdd 0 vpg vpgm vng rs pd pd_b krevo_core
+Xrtrim rs vdd 0 trim4 trim3 trim2 trim1 trim0 pd_b krevo_rtrim
 Xstartup vdd 0 vpg vng pd krevo_startup
 Xcasgen vdd 0 vpg vng vbn vcn vbp vcp pd pd_b krevo_casgen
 Xbank vdd 0 vbn vcn vbp vcp ten ten_b pd pd_b

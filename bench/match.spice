@@ -16,12 +16,12 @@ Vten ten_in 0 0
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
-save i(v.xtb.visink0) i(v.xtb.visink3) i(v.xtb.visource0) i(v.xtb.visource1)
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink3) i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
 tran 2n 3u
-meas tran sink0 avg i(v.xtb.visink0) from=2.5u to=3u
-meas tran sink3 avg i(v.xtb.visink3) from=2.5u to=3u
-meas tran source0 avg i(v.xtb.visource0) from=2.5u to=3u
-meas tran source1 avg i(v.xtb.visource1) from=2.5u to=3u
+meas tran sink0 avg i(v.xtb.xfix.visink0) from=2.5u to=3u
+meas tran sink3 avg i(v.xtb.xfix.visink3) from=2.5u to=3u
+meas tran source0 avg i(v.xtb.xfix.visource0) from=2.5u to=3u
+meas tran source1 avg i(v.xtb.xfix.visource1) from=2.5u to=3u
 let sink_pct = (sink0 - sink3)/(sink0 + sink3)*200
 let source_pct = (source0 - source1)/(source0 + source1)*200
 print sink_pct source_pct

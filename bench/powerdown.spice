@@ -22,12 +22,12 @@ Vt0 t0 0 0
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
-save i(v.xtb.vidd)
+save i(v.xtb.xfix.vidd)
 tran 2n 23u
-meas tran enabled avg i(v.xtb.vidd) from=8u to=9u
-meas tran aborted avg i(v.xtb.vidd) from=13u to=14u
-meas tran test avg i(v.xtb.vidd) from=22u to=23u
-meas tran active avg i(v.xtb.vidd) from=3u to=4u
+meas tran enabled avg i(v.xtb.xfix.vidd) from=8u to=9u
+meas tran aborted avg i(v.xtb.xfix.vidd) from=13u to=14u
+meas tran test avg i(v.xtb.xfix.vidd) from=22u to=23u
+meas tran active avg i(v.xtb.xfix.vidd) from=3u to=4u
 let idd_enabled_ua = enabled*1e6
 let idd_aborted_ua = aborted*1e6
 let idd_test_ua = test*1e6

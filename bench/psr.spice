@@ -21,8 +21,8 @@ Vten ten_in 0 0
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
-save i(v.xtb.visink0) i(v.xtb.visink1) i(v.xtb.visink2) i(v.xtb.visink3)
-+ i(v.xtb.visource0) i(v.xtb.visource1)
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
 foreach trimcode 16 31
   alterparam code=$trimcode
   reset

@@ -1,5 +1,4 @@
 Krevo start-up on supply ramps
-.include $ROOT/netlist/krevo_bias.spice
 .include $ROOT/bench/krevo_tb.spice
 .option method=gear reltol=1e-4
 
@@ -15,46 +14,47 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vten ten_in 0 0
 
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+* The leaves are wired as the top wires them, with ammeters in the array
+* pin (core current) and the injector pin.
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb_split
 
 .control
 
 * 1 us ramp, read 3 us after it ends
-save @n.xtb.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xtb.xdut.xstartup.xminj.nsg13_lv_nmos[ids]
-+ i(v.xtb.visink0) i(v.xtb.visink1) i(v.xtb.visink2) i(v.xtb.visink3)
-+ i(v.xtb.visource0) i(v.xtb.visource1)
+save i(v.xtb.xdut.vcore) i(v.xtb.xdut.vinj)
++ i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
 tran 2n 4u
-meas tran core1 find @n.xtb.xdut.xcore.xm1.nsg13_lv_nmos[ids] at=4u
-meas tran inj1 find @n.xtb.xdut.xstartup.xminj.nsg13_lv_nmos[ids] at=4u
-meas tran out10 find i(v.xtb.visink0) at=4u
-meas tran out11 find i(v.xtb.visink1) at=4u
-meas tran out12 find i(v.xtb.visink2) at=4u
-meas tran out13 find i(v.xtb.visink3) at=4u
-meas tran out14 find i(v.xtb.visource0) at=4u
-meas tran out15 find i(v.xtb.visource1) at=4u
-let core_1us_ua = core1*1e6
+meas tran core1 find i(v.xtb.xdut.vcore) at=4u
+meas tran inj1 find i(v.xtb.xdut.vinj) at=4u
+meas tran out10 find i(v.xtb.xfix.visink0) at=4u
+meas tran out11 find i(v.xtb.xfix.visink1) at=4u
+meas tran out12 find i(v.xtb.xfix.visink2) at=4u
+meas tran out13 find i(v.xtb.xfix.visink3) at=4u
+meas tran out14 find i(v.xtb.xfix.visource0) at=4u
+meas tran out15 find i(v.xtb.xfix.visource1) at=4u
+let core_1us_ua = abs(core1)*1e6
 let injector_na = abs(inj1)*1e9
 compose outs1 values ($&out10) ($&out11) ($&out12) ($&out13) ($&out14) ($&out15)
 let outputs_min_ua = vecmin(abs(outs1))*1e6
 print core_1us_ua injector_na outputs_min_ua
 
 * 1 ms ramp at a 1 us maximum step, read 3 us after it ends
-* reset drops the saved device currents, so they are saved again
 alterparam ramp=1m
 reset
-save @n.xtb.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xtb.xdut.xstartup.xminj.nsg13_lv_nmos[ids]
-+ i(v.xtb.visink0) i(v.xtb.visink1) i(v.xtb.visink2) i(v.xtb.visink3)
-+ i(v.xtb.visource0) i(v.xtb.visource1)
+save i(v.xtb.xdut.vcore) i(v.xtb.xdut.vinj)
++ i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
 tran 10n 1.003m 0 1u
-meas tran core2 find @n.xtb.xdut.xcore.xm1.nsg13_lv_nmos[ids] at=1.003m
-meas tran inj2 find @n.xtb.xdut.xstartup.xminj.nsg13_lv_nmos[ids] at=1.003m
-meas tran out20 find i(v.xtb.visink0) at=1.003m
-meas tran out21 find i(v.xtb.visink1) at=1.003m
-meas tran out22 find i(v.xtb.visink2) at=1.003m
-meas tran out23 find i(v.xtb.visink3) at=1.003m
-meas tran out24 find i(v.xtb.visource0) at=1.003m
-meas tran out25 find i(v.xtb.visource1) at=1.003m
-let core_1ms_ua = core2*1e6
+meas tran core2 find i(v.xtb.xdut.vcore) at=1.003m
+meas tran inj2 find i(v.xtb.xdut.vinj) at=1.003m
+meas tran out20 find i(v.xtb.xfix.visink0) at=1.003m
+meas tran out21 find i(v.xtb.xfix.visink1) at=1.003m
+meas tran out22 find i(v.xtb.xfix.visink2) at=1.003m
+meas tran out23 find i(v.xtb.xfix.visink3) at=1.003m
+meas tran out24 find i(v.xtb.xfix.visource0) at=1.003m
+meas tran out25 find i(v.xtb.xfix.visource1) at=1.003m
+let core_1ms_ua = abs(core2)*1e6
 let injector_na = abs(inj2)*1e9
 compose outs2 values ($&out20) ($&out21) ($&out22) ($&out23) ($&out24) ($&out25)
 let outputs_min_ua = vecmin(abs(outs2))*1e6

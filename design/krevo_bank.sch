@@ -6,9 +6,11 @@ S {}
 E {}
 T {Krevo output bank} -420 -660 0 0 0.5 0.5 {}
 T {Each output is its own instance pair, so every device gets its own mismatch draw.
-Sinks and the replica: 100 um2 mirror devices at gm/Id 8 under 1 um cascodes.
+Sinks and the replica: 100 um2 mirror devices at gm/Id 8 in four 2.76 um fingers, under 1 um cascodes.
 Sources: 30 um2 mirror devices at gm/Id 8 under 1 um cascodes.
-The replica's cascode gate is switched to vcn by ten and held at vss otherwise.} -420 -600 0 0 0.25 0.25 {}
+The replica's cascode gate is switched to vcn by ten and held at vss otherwise.
+The vbn diode (four sink units fed 40 uA by krevo_casgen), the vbp pull (two sink units) and
+the vbp diode (two source units under a cascode) are drawn in the output rows for common centroid.} -420 -600 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -460 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -430 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -400 0 0 {name=p3 lab=vbn}
@@ -27,54 +29,54 @@ C {opin.sym} -380 -40 0 0 {name=p15 lab=isource0}
 C {opin.sym} -380 -10 0 0 {name=p16 lab=isource1}
 C {opin.sym} -380 20 0 0 {name=p17 lab=itest}
 T {sink cascodes} 20 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MC0 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MC0 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=isink0}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vcn}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=s0}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MC1 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MC1 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l5 lab=isink1}
 C {lab_pin.sym} 180 100 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} 220 130 0 1 {name=l7 lab=s1}
 C {lab_pin.sym} 220 100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MC2 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MC2 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l9 lab=isink2}
 C {lab_pin.sym} 380 100 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 420 130 0 1 {name=l11 lab=s2}
 C {lab_pin.sym} 420 100 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MC3 l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MC3 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l13 lab=isink3}
 C {lab_pin.sym} 580 100 0 0 {name=l14 lab=vcn}
 C {lab_pin.sym} 620 130 0 1 {name=l15 lab=s3}
 C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
 T {replica cascode} 820 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MCT l=1u w=6.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MCT l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l17 lab=itest}
 C {lab_pin.sym} 780 100 0 0 {name=l18 lab=vct}
 C {lab_pin.sym} 820 130 0 1 {name=l19 lab=st}
 C {lab_pin.sym} 820 100 0 1 {name=l20 lab=vss}
 T {sink mirror devices} 20 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS0 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS0 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l21 lab=s0}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MS1 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MS1 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l25 lab=s1}
 C {lab_pin.sym} 180 400 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 220 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS2 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS2 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 420 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MS3 l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MS3 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l33 lab=s3}
 C {lab_pin.sym} 580 400 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 620 430 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MST l=9.5u w=11.05u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MST l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l37 lab=st}
 C {lab_pin.sym} 780 400 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 820 430 0 1 {name=l39 lab=vss}
@@ -96,12 +98,12 @@ C {lab_pin.sym} 980 400 0 0 {name=l50 lab=ten_b}
 C {lab_pin.sym} 1020 430 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=vss}
 T {source mirror devices} 20 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=2.75u w=11.95u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=2.75u w=11.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l55 lab=p0}
 C {lab_pin.sym} 20 -400 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP1 l=2.75u w=11.95u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP1 l=2.75u w=11.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 220 -370 0 1 {name=l59 lab=p1}
@@ -128,7 +130,83 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l74 lab=pd_b}
 C {lab_pin.sym} 1220 -170 0 1 {name=l75 lab=vbp}
 C {lab_pin.sym} 1220 -200 0 1 {name=l76 lab=vdd}
-T {estimated wire load} 1420 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=vct}
-C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=vss}
+T {vbn diode cascodes, wide swing: vbn is taken above them} 1620 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MNC0 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l79 lab=vbn}
+C {lab_pin.sym} 1580 100 0 0 {name=l80 lab=vcn}
+C {lab_pin.sym} 1620 130 0 1 {name=l81 lab=na}
+C {lab_pin.sym} 1620 100 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MNC1 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l83 lab=vbn}
+C {lab_pin.sym} 1780 100 0 0 {name=l84 lab=vcn}
+C {lab_pin.sym} 1820 130 0 1 {name=l85 lab=na}
+C {lab_pin.sym} 1820 100 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MNC2 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 1 {name=l87 lab=vbn}
+C {lab_pin.sym} 1980 100 0 0 {name=l88 lab=vcn}
+C {lab_pin.sym} 2020 130 0 1 {name=l89 lab=na}
+C {lab_pin.sym} 2020 100 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MNC3 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l91 lab=vbn}
+C {lab_pin.sym} 2180 100 0 0 {name=l92 lab=vcn}
+C {lab_pin.sym} 2220 130 0 1 {name=l93 lab=na}
+C {lab_pin.sym} 2220 100 0 1 {name=l94 lab=vss}
+T {vbn diode, four output units at 40 uA for wake-up speed} 1620 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNB0 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l95 lab=na}
+C {lab_pin.sym} 1580 400 0 0 {name=l96 lab=vbn}
+C {lab_pin.sym} 1620 430 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNB1 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l99 lab=na}
+C {lab_pin.sym} 1780 400 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 1820 430 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1820 400 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNB2 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l103 lab=na}
+C {lab_pin.sym} 1980 400 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 2020 430 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MNB3 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 370 0 1 {name=l107 lab=na}
+C {lab_pin.sym} 2180 400 0 0 {name=l108 lab=vbn}
+C {lab_pin.sym} 2220 430 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 2220 400 0 1 {name=l110 lab=vss}
+T {vbp diode, two source units} 2420 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPQ0 l=2.75u w=11.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l112 lab=vbp}
+C {lab_pin.sym} 2420 -370 0 1 {name=l113 lab=pq}
+C {lab_pin.sym} 2420 -400 0 1 {name=l114 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MPQ1 l=2.75u w=11.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -430 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 2580 -400 0 0 {name=l116 lab=vbp}
+C {lab_pin.sym} 2620 -370 0 1 {name=l117 lab=pq}
+C {lab_pin.sym} 2620 -400 0 1 {name=l118 lab=vdd}
+T {cascode, wide swing: vbp is taken below it} 2420 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MPQC l=1u w=19.5u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 1 {name=l119 lab=pq}
+C {lab_pin.sym} 2380 -200 0 0 {name=l120 lab=vcp}
+C {lab_pin.sym} 2420 -170 0 1 {name=l121 lab=vbp}
+C {lab_pin.sym} 2420 -200 0 1 {name=l122 lab=vdd}
+T {vbp pull, two sink units, cascoded} 2420 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MNQC0 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l123 lab=vbp}
+C {lab_pin.sym} 2380 100 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 2420 130 0 1 {name=l125 lab=nq}
+C {lab_pin.sym} 2420 100 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=MNQC1 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 1 {name=l127 lab=vbp}
+C {lab_pin.sym} 2580 100 0 0 {name=l128 lab=vcn}
+C {lab_pin.sym} 2620 130 0 1 {name=l129 lab=nq}
+C {lab_pin.sym} 2620 100 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MNQ0 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l131 lab=nq}
+C {lab_pin.sym} 2380 400 0 0 {name=l132 lab=vbn}
+C {lab_pin.sym} 2420 430 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 2420 400 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MNQ1 l=9.5u w=10.1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 1 {name=l135 lab=nq}
+C {lab_pin.sym} 2580 400 0 0 {name=l136 lab=vbn}
+C {lab_pin.sym} 2620 430 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2620 400 0 1 {name=l138 lab=vss}

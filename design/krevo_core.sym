@@ -26,9 +26,6 @@ T {vng} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=rs dir=inout}
 L 4 100 0 120 0 {}
 T {rs} 95 -6 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=rb dir=inout}
-L 4 100 20 120 20 {}
-T {rb} 95 14 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=pd dir=in}
 L 4 -120 20 -100 20 {}
 T {pd} -95 14 0 0 0.2 0.2 {}

@@ -14,9 +14,9 @@ T {vdd} -95 -36 0 0 0.2 0.2 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=vss dir=inout}
 L 4 -120 -10 -100 -10 {}
 T {vss} -95 -16 0 0 0.2 0.2 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=vpg dir=inout}
+B 5 117.5 -32.5 122.5 -27.5 {name=inj dir=inout}
 L 4 100 -30 120 -30 {}
-T {vpg} 95 -36 0 1 0.2 0.2 {}
+T {inj} 95 -36 0 1 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vng dir=in}
 L 4 -120 10 -100 10 {}
 T {vng} -95 4 0 0 0.2 0.2 {}

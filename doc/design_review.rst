@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan against the specification added three cases (R1 to R3). Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Figures are from the schematic: bench figures come from ``signoff run signoff/krevo.toml`` (or ``signoff sim signoff/krevo.toml BENCH --corner CORNER`` on the same decks for a per-corner split), and those marked scratch from ngspice decks outside the project, as doc/failures.rst describes.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan against the specification added three cases (R1 to R3). After the first cut, a review of the plan against its figures added DR9 to DR11, and the change to a PMOS-pair core was reviewed before it was signed off, by a reviewer who had only the requirements and the changed plan and checked its hand calculations with scratch decks of its own (R4 to R8). Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Figures are from the schematic: bench figures come from ``signoff run signoff/krevo.toml`` (or ``signoff sim signoff/krevo.toml BENCH --corner CORNER`` on the same decks for a per-corner split), and those marked scratch from ngspice decks outside the project, as doc/failures.rst describes.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The uncascoded generator copies, the NMOS pull and the MSB switch move the outputs 5 to 6% over the supply at slow.
      - blocking
      - The copies and pulls are cascoded, and every switch stays under Ru/10.
-     - psr at codes 16 and 31: 8.27% at tt, 10.23% at slow, 6.91% at fast. The switch bench: 0.058 Ru at slow. The remaining miss is the core itself (see doc/failures.rst).
-     - no (supply row pending)
+     - psr at codes 16 and 31, with the PMOS-pair core: 2.05% at tt, 2.43% at slow, 1.99% at fast. The switch bench: 0.070 Ru at slow.
+     - yes
    * - DR4
      - About 8 pF on vbn slews in 0.5 us at 10 uA, so the slow corner reaches 1.3 to 1.45 us.
      - major

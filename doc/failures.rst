@@ -6,15 +6,21 @@ Each note gives the attempt, what the run showed, its cause and the fix. Runs na
 Core supply rejection
 ---------------------
 
-The supply row (3%) is not met, and it stays in signoff/pending.
+The NMOS-pair core of the first cut missed the supply row (3%) in three recorded attempts. The core was then rebuilt with a PMOS pair, and the row is met on the schematic (2.05% at tt, 2.43% at slow and 1.99% at fast, ``signoff sim signoff/krevo.toml psr``).
 
-Attempt 1, the first cut (K = 4, M1 and M2 at 4 um, M3 and M4 at 2 um). The psr bench at every corner gave 8.27% at tt, 10.23% at slow and 6.91% at fast (``signoff sim signoff/krevo.toml psr``, schematic). A scratch run of the core alone gave 7.4% at tt. The cause is the NMOS M2 pair, whose drain sits at vdd less the VSG of M4, so it takes the whole supply step. In this kit the lv NMOS has a relative output conductance of 0.30/V at 4 um in weak inversion, and still 0.12/V at 40 um (scratch, one device at VGS 0.25 V). Every four-transistor beta multiplier has one non-diode NMOS that sees the supply, so the choice of which branch holds the diode does not help.
+Attempt 1, the first cut (K = 4, M1 and M2 at 4 um, M3 and M4 at 2 um). The psr bench at every corner gave 8.27% at tt, 10.23% at slow and 6.91% at fast (``signoff sim signoff/krevo.toml psr``, schematic). A scratch run of the core alone gave 7.4% at tt. The cause is the NMOS M2 pair, whose drain sits at vdd less the VSG of M4, so it takes the whole supply step. In this kit the lv NMOS has a relative output conductance of 0.30/V at 4 um in weak inversion, and still 0.12/V at 40 um (scratch, one device at VGS 0.25 V).
 
-Attempt 2, longer NMOS pair. Scratch runs of the core alone at tt gave 6.1% with M1 and M2 at 8 um and 5.2% at 16 um, against 7.4% at 4 um. The 16 um pair needs 120 um wide units and puts about 0.5 nF on vng, which would cost the wake-up row several microseconds.
+Attempt 2, longer NMOS pair. Scratch runs of the core alone at tt gave 6.1% with M1 and M2 at 8 um and 5.2% at 16 um, against 7.4% at 4 um. The 16 um pair needs 120 um wide units and puts about 0.5 nF on vng, which would cost the wake-up row several microseconds. This was a scratch run of part of the circuit, not a psr run on the whole macro.
 
-Attempt 3, larger K. Scratch runs of the core alone gave 4.5% with K = 8 at 8 um and 3.1% with K = 16 at 16 um. Neither reaches the core's share of the budget, and both depart from the planned K = 4 and its resistor range.
+Attempt 3, larger K. Scratch runs of the core alone gave 4.5% with K = 8 at 8 um and 3.1% with K = 16 at 16 um. Like attempt 2, these were scratch runs of the core alone.
 
-What remains is a cascoded or regulated core, which the specification excludes, so the row is reported as not met with its best figure.
+Attempt 4, PMOS pair with the outputs copied from vpg. The pair became PMOS (MP1 one 60 um unit, MP2 sixteen, L = 2 um, in weak inversion) over an NMOS mirror of 4/16 um, with the trim array between vdd and MP2's source. The psr bench gave 3.23% at tt, 3.75% at slow and 3.25% at fast. Scratch core runs had predicted 1.3%, and a probe of each device showed why: MP2's current moved 1.0%, MP1's 2.3%. MN3 takes the supply step on its drain, so the branch of the diode MP1 carries MN3's whole drain-step error, and every copy on vpg carries it too, while the degenerated branch carries only (dN + dP)/ln(K M).
+
+Attempt 5, outputs copied from vng. A cascoded MN4 copy (MNK) now feeds a PMOS diode (vpd) whose copies feed the vbn diode, so the outputs follow the degenerated branch. The psr bench gave 3.73%, 4.25% and 3.78%, worse than attempt 4. MNK sat at 0.3 V under its cascode, at the edge of saturation for a device at gm/Id 5 (VDsat near 0.4 V), so the 8 mV that vcn moves over the supply moved MNK by 2.4%.
+
+Attempt 6, NMOS mirror at 8/16 um. A wider mirror lowers VDsat, and the psr bench gave 2.50%, 3.26% and 2.30%, still over at slow. At slow and code 31 the core current moved 1.84%, MNK 2.84% and the outputs 3.06%.
+
+Fix. The NMOS mirror stays at 8.7/16 um (gm/Id 6), MNK's cascode is widened to gm/Id 20 so that MNK has about 0.39 V, and the trim switches are doubled to 400 um, which cut the code-31 share. A 12/24 um mirror reached 2.04%, 2.48% and 2.02%, but its 9.7 pF on vng slowed the wake-up to 1.02 us at slow, so the 16 um mirror was kept. The psr bench now gives 2.05% at tt, 2.43% at slow and 1.99% at fast.
 
 Wide single fingers
 -------------------
@@ -34,7 +40,12 @@ The first cut drew 0.62 uA in power-down at ff, 1.32 V and 85 C (scratch, agains
 Trim switch resistance
 ----------------------
 
-With 100 um switches the step from code 15 to 16 was 1.70% at tt (scratch), at the limit, because the MSB transition adds three switch resistances to one Ru. The switches are now 200 um, and the switch bench reads at most 0.058 Ru at every corner.
+With 100 um switches the step from code 15 to 16 was 1.70% at tt (scratch), at the limit, because the MSB transition adds three switch resistances to one Ru. The switches became 200 um. Once the array moved to vdd with PMOS switches, 200 um gave 0.139 Ru at slow (``signoff sim signoff/krevo.toml switch --corner slow``), because the unit falls to 88 Ohm at -40 C. The PMOS switches are now 400 um, at 0.070 Ru.
+
+Floating level-shifter latches
+------------------------------
+
+With the level shifters' foot open in power-down, their latch nodes floated, and the bias bench at code 31 stopped at the release with "timestep too small" in the array (scratch, tt). Both latch nodes are now held at vdd in power-down, which also opens every switch.
 
 Cascode generator zero-current state
 ------------------------------------

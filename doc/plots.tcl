@@ -76,9 +76,9 @@ simulate current_temperature "Vsup vsup 0 1.2
 $drive
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
-save i(v.xtb.visink0) i(v.xtb.visource0)
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0)
 dc temp -40 85 5
-wrdata $work/current_temperature.dat (-i(v.xtb.visink0)*1e6) (i(v.xtb.visource0)*1e6)
+wrdata $work/current_temperature.dat (-i(v.xtb.xfix.visink0)*1e6) (i(v.xtb.xfix.visource0)*1e6)
 .endc
 .end" current_temperature.dat
 plot current_temperature "set xlabel 'temperature (C)'
@@ -92,12 +92,12 @@ Vtie vsup vddd 0
 [string map {{Vddd vddd 0 1.2} {}} $drive]
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
-save i(v.xtb.visink0)
+save i(v.xtb.xfix.visink0)
 "
 foreach temperature {-40 27 85} {
     append supplyBody "set temp = $temperature
 dc vsup 1.08 1.32 0.01
-wrdata $work/current_supply_$temperature.dat (-i(v.xtb.visink0)*1e6)
+wrdata $work/current_supply_$temperature.dat (-i(v.xtb.xfix.visink0)*1e6)
 "
 }
 append supplyBody ".endc\n.end"
@@ -112,9 +112,9 @@ simulate wakeup "Vsup vsup 0 1.2
 [string map {{Vpdn pdn_in 0 1.2} {Vpdn pdn_in 0 pwl(0 0 2u 0 2.0002u 1.2)}} $drive]
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
-save i(v.xtb.visink0) i(v.xtb.visource0)
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0)
 tran 1n 3.5u
-wrdata $work/wakeup.dat ((time-2u)*1e9) (-i(v.xtb.visink0)*1e6) (i(v.xtb.visource0)*1e6)
+wrdata $work/wakeup.dat ((time-2u)*1e9) (-i(v.xtb.xfix.visink0)*1e6) (i(v.xtb.xfix.visource0)*1e6)
 .endc
 .end" wakeup.dat
 plot wakeup "set xlabel 'time after pd_n rises (ns)'
@@ -142,7 +142,7 @@ foreach code \$codes
   alterparam code=\$code
   reset
   tran 2n 3u
-  meas tran itest avg i(v.xtb.vitest) from=2.5u to=3u
+  meas tran itest avg i(v.xtb.xfix.vitest) from=2.5u to=3u
   echo \$code \"\$&itest\" >> $work/trim_codes.dat
 end
 .endc

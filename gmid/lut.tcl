@@ -354,7 +354,7 @@ proc gmid::Weights {axis value name} {
     set index 0
     foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
         if {$value > $low && $value < $high} {
-            set fraction [expr {($value - $low) / ($high - $low)}]
+            set fraction [expr {double($value - $low) / ($high - $low)}]
             return [list $index [expr {1.0 - $fraction}] [expr {$index + 1}] $fraction]
         }
         incr index

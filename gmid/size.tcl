@@ -9,6 +9,10 @@
 # 4 um, and a length over 1 mm is rejected as a missing suffix. Instance names
 # are schematic names (M1), which xschem netlists as XM1.
 #     device krevo_core M1 nmos -gmid 16 -id 10u -l 4u -vds 0.5 -vsb 0
+# A device that must be an exact multiple of one sized earlier, such as the
+# wide side of a pair or a fractional copy, takes that device's W times COUNT
+# and its L, and is read at its own current:
+#     scaled CELL INSTANCES TYPE -of ?CELL? INSTANCE -count COUNT -id ID -vds VDS ?-vsb VSB?
 
 source [file join [file dirname [file normalize [info script]]] lut.tcl]
 
@@ -18,6 +22,11 @@ namespace eval gmid {
     variable loaded
     variable grain 0.05
     variable minimumWidth 0.15
+    variable longFolder long
+
+    # Step the drain by the width of the supply range (1.08 to 1.32 V), which
+    # the non-diode devices of the core take whole.
+    variable drainStep 0.24
 }
 
 # Read a SPICE number
@@ -103,11 +112,90 @@ proc gmid::DesignDevice {args} {
     return
 }
 
+# Collect one scaled device of a design file
+proc gmid::DesignScaled {args} {
+    variable designDevices
+    set usage "scaled CELL INSTANCES nmos|pmos -of INSTANCE -count COUNT -id ID -vds VDS ?-vsb VSB?"
+    if {[llength $args] < 3 || [llength $args] % 2 == 0} {
+        error "wrong arguments, expected \"$usage\""
+    }
+    lassign $args cell instances type
+    if {$cell eq "" || [catch {llength $instances}] || [llength $instances] == 0} {
+        error "a device needs a cell and at least one instance"
+    }
+    if {$type ni {nmos pmos}} {
+        error "type \"$type\" must be nmos or pmos"
+    }
+    set options [dict create -vsb 0]
+    foreach {option value} [lrange $args 3 end] {
+        if {$option ni {-of -count -id -vds -vsb}} {
+            error "unknown option \"$option\", expected \"$usage\""
+        }
+        dict set options $option $value
+    }
+    foreach option {-of -count -id -vds} {
+        if {![dict exists $options $option]} {
+            error "$cell $instances: option $option is missing"
+        }
+    }
+
+    # Find the device it scales, in the same cell or as "CELL INSTANCE"
+    set of [dict get $options -of]
+    if {[catch {llength $of} count] || $count < 1 || $count > 2} {
+        error "$cell $instances: -of takes an instance or a cell and an instance"
+    }
+    if {$count == 1} {
+        set of [list $cell $of]
+    }
+    lassign $of ofCell ofInstance
+    set base {}
+    foreach earlier $designDevices {
+        if {[dict get $earlier cell] eq $ofCell && $ofInstance in [dict get $earlier instances]} {
+            set base $earlier
+        }
+    }
+    if {$base eq {}} {
+        error "$cell $instances: -of names no device sized earlier ($ofCell $ofInstance)"
+    }
+    if {[dict get $base type] ne $type} {
+        error "$cell $instances: $ofCell $ofInstance is [dict get $base type], not $type"
+    }
+
+    set record [dict create cell $cell type $type of $of l [dict get $base l]]
+    foreach option {-count -id -vds -vsb} key {count id vds vsb} {
+        if {[catch {spice_value [dict get $options $option]} value]} {
+            error "$cell $instances: $option $value"
+        }
+        dict set record $key $value
+    }
+    foreach key {count id} {
+        if {[dict get $record $key] <= 0} {
+            error "$cell $instances: $key must be positive"
+        }
+    }
+    foreach key {vds vsb} {
+        if {[dict get $record $key] < 0} {
+            error "$cell $instances: $key is a magnitude and must not be negative"
+        }
+    }
+    foreach instance $instances {
+        foreach earlier $designDevices {
+            if {[dict get $earlier cell] eq $cell && $instance in [dict get $earlier instances]} {
+                error "$cell $instance is listed twice"
+            }
+        }
+    }
+    dict set record instances $instances
+    lappend designDevices $record
+    return
+}
+
 # Evaluate design text into device records
 proc gmid::design_script {script {source design}} {
     variable designDevices {}
     set child [interp create -safe]
     interp alias $child device {} gmid::DesignDevice
+    interp alias $child scaled {} gmid::DesignScaled
 
     # Evaluate one complete command at a time, so that an error can name its line.
     set command {}
@@ -163,38 +251,109 @@ proc gmid::tables_for {folder type} {
     return $loaded($key)
 }
 
+# Read the length axis of a table set
+proc gmid::SetLengths {folder type} {
+    return [dict get [ReadGrid [file join $folder $type.grid] $type] l]
+}
+
+# Choose the table set of a length
+proc gmid::table_set {tables type l} {
+    variable longFolder
+    set length [format %g $l]
+    set lengths [SetLengths $tables $type]
+    set shortest [lindex $lengths 0]
+    set top [lindex $lengths end]
+    if {$l < $shortest - 1e-9} {
+        error "l $length um is shorter than the shortest table ($shortest um)"
+    }
+    if {$l <= $top + 1e-9} {
+        return [list specified $tables]
+    }
+
+    # Read a longer device from the long-channel set beside the specified one,
+    # because scaling id/W from the top length misses the shift of vgs with L.
+    set long [file join $tables $longFolder]
+    if {![file isfile [file join $long $type.grid]]} {
+        error "l $length um is longer than the specified tables ($top um) and there is no\
+            long-channel grid [file join $long $type.grid]"
+    }
+    set lengths [SetLengths $long $type]
+    set first [lindex $lengths 0]
+    set last [lindex $lengths end]
+    if {$l < $first - 1e-9 || $l > $last + 1e-9} {
+        error "l $length um is outside both table sets ($shortest .. $top um and $first .. $last um)"
+    }
+    return [list long $long]
+}
+
 # Size one device
 proc gmid::size_device {lut gmid id l vds vsb} {
     variable grain
     variable minimumWidth
-    set lengths [dict get [describe $lut] l]
-    set shortest [lindex $lengths 0]
-    set longest [lindex $lengths end]
-    if {$l < $shortest - 1e-9} {
-        error "l $l um is shorter than the shortest table ($shortest um)"
-    }
+    variable drainStep
 
-    # Size a device longer than the tables at the longest table, with its
-    # current density scaled by longest/l.
-    set note {}
-    set scale 1.0
-    set tableLength $l
-    if {$l > $longest + 1e-9} {
-        set scale [expr {$longest / $l}]
-        set tableLength $longest
-        set note "l [format %g $l] um is longer than the longest table, so it is sized\
-            from the $longest um table with id/W scaled by $longest/[format %g $l]"
-    }
-
-    set vgs [vgs_for_gmid $lut $gmid $tableLength $vsb $vds]
-    set density [expr {[lookup $lut id/w $tableLength $vsb $vgs $vds] * $scale}]
+    set vgs [vgs_for_gmid $lut $gmid $l $vsb $vds]
+    set density [lookup $lut id/w $l $vsb $vgs $vds]
     if {$density <= 0} {
         error "id/W is not positive at vgs $vgs"
     }
     set width [expr {$id / $density}]
     set rounded [expr {max($minimumWidth, round($width / $grain) * $grain)}]
     set rounded [expr {double([format %.4f $rounded])}]
-    return [dict create w $rounded l $l vgs $vgs idw $density exact $width note $note]
+
+    # read the drain step at the same gate bias
+    set top [lindex [dict get [describe $lut] vds] end]
+    set stepped [expr {$vds + $drainStep}]
+    if {$stepped > $top + 1e-9} {
+        error "the drain step to vds [format %g $stepped] V is past the top of the tables ($top V)"
+    }
+    set current [lookup $lut id $l $vsb $vgs $vds]
+    if {$current <= 0} {
+        error "id is not positive at vgs $vgs vds $vds"
+    }
+    set step [expr {[lookup $lut id $l $vsb $vgs $stepped] / $current - 1}]
+
+    return [dict create w $rounded l $l vgs $vgs idw $density exact $width step $step]
+}
+
+# Read a scaled device at its own current
+# Its W is the base device's rounded W times the count, and its vgs is the
+# one at which the tables give its current density.
+proc gmid::size_scaled {lut base count id l vds vsb} {
+    variable grain
+    variable drainStep
+    set width [expr {double([format %.4f [expr {round([dict get $base w] * $count / $grain) * $grain}]])}]
+    if {$width <= 0} {
+        error "[dict get $base w] um times $count rounds to no width"
+    }
+    set density [expr {$id / $width}]
+    set axis [dict get [describe $lut] vgs]
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set lowDensity [lookup $lut id/w $l $vsb $low $vds]
+    set highDensity [lookup $lut id/w $l $vsb $high $vds]
+    if {$density <= $lowDensity || $density >= $highDensity} {
+        error "id/W [format %.4g $density] A/um is outside the tables at l $l vds $vds vsb $vsb"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set vgs [expr {($low + $high) / 2.0}]
+        if {[lookup $lut id/w $l $vsb $vgs $vds] < $density} {
+            set low $vgs
+        } else {
+            set high $vgs
+        }
+    }
+    set vgs [expr {($low + $high) / 2.0}]
+    set gmid [lookup $lut gm/id $l $vsb $vgs $vds]
+
+    set top [lindex [dict get [describe $lut] vds] end]
+    set stepped [expr {$vds + $drainStep}]
+    if {$stepped > $top + 1e-9} {
+        error "the drain step to vds [format %g $stepped] V is past the top of the tables ($top V)"
+    }
+    set current [lookup $lut id $l $vsb $vgs $vds]
+    set shift [expr {[lookup $lut id $l $vsb $vgs $stepped] / $current - 1}]
+    return [dict create w $width l $l vgs $vgs idw $density exact $width step $shift gmid $gmid]
 }
 
 # Format a current with a SPICE suffix
@@ -208,21 +367,28 @@ proc gmid::FormatCurrent {value} {
 }
 
 # Format one report row
-proc gmid::ReportRow {cell instance type gmid id l w vgs idw} {
-    return [format "%-16s %-10s %-4s %6s %8s %8s %8s %7s %11s" \
-        $cell $instance $type $gmid $id $l $w $vgs $idw]
+proc gmid::ReportRow {cell instance type gmid id l w vgs idw step tables} {
+    return [format "%-16s %-10s %-4s %6s %8s %8s %8s %7s %11s %8s  %s" \
+        $cell $instance $type $gmid $id $l $w $vgs $idw $step $tables]
 }
 
 # Report heading
 proc gmid::ReportHeading {} {
-    return [ReportRow cell instance type gm/Id id l(um) w(um) vgs(V) id/W(uA/um)]
+    return [ReportRow cell instance type gm/Id id l(um) w(um) vgs(V) id/W(uA/um) dId(%) tables]
+}
+
+# Report legend
+proc gmid::ReportLegend {} {
+    variable drainStep
+    return "dId is the drain current's change for a $drainStep V drain step from vds at the same vgs"
 }
 
 # Report row of one sized instance
 proc gmid::EntryRow {cell instance entry} {
     dict with entry {
         return [ReportRow $cell $instance $type [format %g $gmid] [FormatCurrent $id] \
-            [format %g $l] [format %.2f $w] [format %.4f $vgs] [format %.4g [expr {$idw * 1e6}]]]
+            [format %g $l] [format %.2f $w] [format %.4f $vgs] [format %.4g [expr {$idw * 1e6}]] \
+            [format %.2f [expr {$step * 100}]] $tables]
     }
 }
 
@@ -230,22 +396,27 @@ proc gmid::EntryRow {cell instance entry} {
 proc gmid::size_devices {devices tables {channel stdout}} {
     set result [dict create]
     if {$channel ne {}} {
+        puts $channel [ReportLegend]
         puts $channel [ReportHeading]
         flush $channel
     }
     foreach device $devices {
         set cell [dict get $device cell]
         set instances [dict get $device instances]
-        set lut [tables_for $tables [dict get $device type]]
         if {[catch {
-            size_device $lut [dict get $device gmid] [dict get $device id] \
-                [dict get $device l] [dict get $device vds] [dict get $device vsb]
+            lassign [table_set $tables [dict get $device type] [dict get $device l]] tableSet folder
+            set lut [tables_for $folder [dict get $device type]]
+            if {[dict exists $device of]} {
+                size_scaled $lut [dict get $result {*}[dict get $device of]] [dict get $device count] \
+                    [dict get $device id] [dict get $device l] [dict get $device vds] [dict get $device vsb]
+            } else {
+                size_device $lut [dict get $device gmid] [dict get $device id] \
+                    [dict get $device l] [dict get $device vds] [dict get $device vsb]
+            }
         } size]} {
             error "$cell $instances: $size"
         }
-        if {[dict get $size note] ne {} && $channel ne {}} {
-            puts $channel "note: $cell $instances: [dict get $size note]"
-        }
+        dict set size tables $tableSet
         set entry [dict merge $size [dict remove $device cell instances]]
         foreach instance $instances {
             dict set result $cell $instance $entry
@@ -266,18 +437,12 @@ proc gmid::size_design {design tables {channel stdout}} {
 # Write a sizing result as a table
 proc gmid::write_report {file result} {
     set channel [open $file w]
+    puts $channel "# [ReportLegend]"
     puts $channel "# [ReportHeading]"
-    set notes {}
     dict for {cell instances} $result {
         dict for {instance entry} $instances {
             puts $channel [EntryRow $cell $instance $entry]
-            if {[dict get $entry note] ne {}} {
-                lappend notes "# note: $cell $instance: [dict get $entry note]"
-            }
         }
-    }
-    if {[llength $notes] > 0} {
-        puts $channel [join $notes \n]
     }
     close $channel
 }

@@ -9,7 +9,14 @@ namespace eval gmid::sweep {
     variable temperature 26.85
     variable width 1
     variable steps {vgs {0 1.2 0.02} vds {0 1.2 0.025} vsb {0 1 0.2}}
-    variable lengths {0.13 0.987 10}
+
+    # Step the long set by a constant ratio, six steps an octave. Its id/W goes
+    # nearly as 1/L, so an even step would leave the short end too coarse, and
+    # at this ratio linear interpolation in L stays within 0.4% of a swept length.
+    variable sets {
+        specified {folder . lengths {even 0.13 0.987 10}}
+        long {folder long lengths {ratio 1 16 25}}
+    }
     variable timeout 300
     variable columns {vgs vds id gm gds cgg vth}
     variable probes {ids gm gds cgg vth}
@@ -29,16 +36,31 @@ proc gmid::sweep::Axis {first last count} {
     return $axis
 }
 
-# Define the sweep grid
-proc gmid::sweep::Grid {} {
+# Build a geometric axis, rounded to three digits
+proc gmid::sweep::RatioAxis {first last count} {
+    set axis {}
+    for {set index 0} {$index < $count} {incr index} {
+        set value [expr {$first * pow(double($last) / $first, double($index) / ($count - 1))}]
+        lappend axis [format %g [format %.3g $value]]
+    }
+    return $axis
+}
+
+# Define the sweep grid of one set
+proc gmid::sweep::Grid {name} {
     variable steps
-    variable lengths
+    variable sets
     set grid [dict create]
     dict for {axis step} $steps {
         lassign $step first last increment
         dict set grid $axis [Axis $first $last [expr {round(($last - $first) / $increment) + 1}]]
     }
-    dict set grid l [Axis {*}$lengths]
+    lassign [dict get $sets $name lengths] spacing first last count
+    switch -- $spacing {
+        even {dict set grid l [Axis $first $last $count]}
+        ratio {dict set grid l [RatioAxis $first $last $count]}
+        default {error "sweep: set $name has unknown length spacing $spacing"}
+    }
     return $grid
 }
 
@@ -258,11 +280,11 @@ proc gmid::sweep::Finish {run problem} {
     variable jobs
     incr done
     set seconds [format %.2f [expr {([clock milliseconds] - [dict get $run start]) / 1000.0}]]
-    set label "[dict get $run device] vsb [dict get $run vsb] l [dict get $run l]"
+    set label "[dict get $run set] [dict get $run device] vsb [dict get $run vsb] l [dict get $run l]"
     if {$problem eq {}} {
-        puts [format "sweep: \[%3d/%d\] %-30s ok %s s" $done $total $label $seconds]
+        puts [format "sweep: \[%3d/%d\] %-36s ok %s s" $done $total $label $seconds]
     } else {
-        puts [format "sweep: \[%3d/%d\] %-30s FAILED %s" $done $total $label $problem]
+        puts [format "sweep: \[%3d/%d\] %-36s FAILED %s" $done $total $label $problem]
         lappend failed "$label: $problem ([dict get $run folder])"
     }
     flush stdout
@@ -291,7 +313,7 @@ proc gmid::sweep::WriteGrid {out device grid} {
 # Report a usage error
 proc gmid::sweep::Usage {message} {
     puts stderr "sweep: $message"
-    puts stderr "usage: tclsh gmid/sweep.tcl ?-out FOLDER? ?-jobs N?"
+    puts stderr "usage: tclsh gmid/sweep.tcl ?-out FOLDER? ?-jobs N? ?-sets {specified long}?"
     exit 2
 }
 
@@ -303,9 +325,11 @@ proc gmid::sweep::main {arguments} {
     variable queue
     variable failed
     variable models
+    variable sets
 
     # parse the options
     set out [file join $root build gmid]
+    set chosen [dict keys $sets]
     if {[catch {exec nproc} jobs] || ![string is integer -strict $jobs]} {
         set jobs 1
     }
@@ -320,6 +344,17 @@ proc gmid::sweep::main {arguments} {
                     Usage "-jobs needs a positive integer"
                 }
                 set jobs $value
+            }
+            -sets {
+                if {[catch {llength $value}] || [llength $value] == 0} {
+                    Usage "-sets needs a list of table sets"
+                }
+                foreach name $value {
+                    if {![dict exists $sets $name]} {
+                        Usage "unknown table set $name, expected one of [dict keys $sets]"
+                    }
+                }
+                set chosen [lsort -unique $value]
             }
             default {Usage "unknown option $option"}
         }
@@ -342,31 +377,42 @@ proc gmid::sweep::main {arguments} {
     }
     set ::env(PDK) $kit
 
-    # Remove the grid files first, so that a failed sweep never leaves
-    # a table set that loads.
-    file mkdir $out
-    set grid [Grid]
-    foreach device [dict keys $models] {
-        file delete -force [file join $out $device.grid]
+    # Remove the grid files of every chosen set first, so that a failed
+    # sweep never leaves a table set that loads.
+    set targets {}
+    foreach name $chosen {
+        set folder [file normalize [file join $out [dict get $sets $name folder]]]
+        set grid [Grid $name]
+        file mkdir $folder
+        foreach device [dict keys $models] {
+            file delete -force [file join $folder $device.grid]
+        }
+        dict set targets $name [dict create out $folder grid $grid]
     }
 
     # queue the runs
     set folders {}
-    foreach device [dict keys $models] {
-        foreach vsb [dict get $grid vsb] {
-            foreach l [dict get $grid l] {
-                set folder [Prepare $out $device $vsb $l]
-                if {[lsearch -exact $folders $folder] >= 0} {
-                    error "sweep: run $folder is queued twice"
+    dict for {name target} $targets {
+        set setOut [dict get $target out]
+        set grid [dict get $target grid]
+        foreach device [dict keys $models] {
+            foreach vsb [dict get $grid vsb] {
+                foreach l [dict get $grid l] {
+                    set folder [Prepare $setOut $device $vsb $l]
+                    if {[lsearch -exact $folders $folder] >= 0} {
+                        error "sweep: run $folder is queued twice"
+                    }
+                    lappend folders $folder
+                    lappend queue [dict create set $name device $device vsb $vsb l $l \
+                        folder $folder out $setOut grid $grid start [clock milliseconds]]
                 }
-                lappend folders $folder
-                lappend queue [dict create device $device vsb $vsb l $l folder $folder \
-                    out $out grid $grid start [clock milliseconds]]
             }
         }
+        puts "sweep: set $name, [llength [dict get $grid l]] lengths from [lindex [dict get $grid l] 0]\
+            to [lindex [dict get $grid l] end] um, into $setOut"
     }
     set total [llength $queue]
-    puts "sweep: $total runs on $jobs jobs into $out"
+    puts "sweep: $total runs on $jobs jobs"
     flush stdout
 
     # run them
@@ -377,6 +423,7 @@ proc gmid::sweep::main {arguments} {
     vwait ::gmid::sweep::finished
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 
+    # A failed run of either set fails the whole sweep and writes no grid file.
     if {[llength $failed] > 0} {
         puts stderr "sweep: [llength $failed] of $total runs failed after $seconds s"
         foreach line $failed {
@@ -384,8 +431,10 @@ proc gmid::sweep::main {arguments} {
         }
         exit 1
     }
-    foreach device [dict keys $models] {
-        WriteGrid $out $device $grid
+    dict for {name target} $targets {
+        foreach device [dict keys $models] {
+            WriteGrid [dict get $target out] $device [dict get $target grid]
+        }
     }
     puts "sweep: $total tables written in $seconds s"
 }

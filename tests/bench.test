@@ -14,21 +14,21 @@ No. of Data Rows : 1513
 itest               =  -9.747771e-06 from=  2.500000e-06 to=  3.000000e-06
 itest_ua = 9.7477710000e+00
 isink0_ua = 9.7477710000e+00
-draw_mv = -1.2500000000e-01
+isource1_ua = 1.0125000000e+01
 }
 
 test figures-known {values are read with their sign and scale} -body {
-    set result [krevo::run::figures $log {itest_ua draw_mv}]
-    list [dict get $result itest_ua] [dict get $result draw_mv]
-} -result {9.747771 -0.125}
+    set result [krevo::run::figures $log {itest_ua isource1_ua}]
+    list [dict get $result itest_ua] [dict get $result isource1_ua]
+} -result {9.747771 10.125}
 
 test figures-meas-line {a meas line with a range is not taken as a figure} -body {
     krevo::run::figures $log itest
 } -returnCodes error -result {ngspice printed no itest}
 
 test figures-missing {a figure that ngspice never printed fails} -body {
-    krevo::run::figures $log {itest_ua isource1_ua}
-} -returnCodes error -result {ngspice printed no isource1_ua}
+    krevo::run::figures $log {itest_ua isource0_ua}
+} -returnCodes error -result {ngspice printed no isource0_ua}
 
 test figures-garbled {a word in place of a number fails} -body {
     krevo::run::figures "itest_ua = failed\n" itest_ua
@@ -67,29 +67,58 @@ test worst-garbled {a garbled current fails} -body {
     krevo::run::worst_error {a 9.9 b {}} 10.0
 } -returnCodes error -result {b =  is not a number}
 
-# Mismatch draw check
-test draw-same {the same draw passes} -body {
-    krevo::run::same_draw -0.125 {draw_mv -0.125}
+# Analysis temperature
+test temperature-known {the temperature ngspice reports is accepted} -body {
+    krevo::run::check_temperature "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n" 85
 } -result {}
 
-test draw-changed {a changed draw fails} -body {
-    krevo::run::same_draw -0.125 {draw_mv 0.25}
-} -returnCodes error -result {mismatch draw changed between runs: -0.125 mV, then 0.25 mV}
+test temperature-wrong {a run at another temperature fails} -body {
+    krevo::run::check_temperature "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" -40
+} -returnCodes error -result {ngspice ran at 27.000000 C, not -40 C}
 
-# Deck bits for a code
-test deck-bits {code 22 drives trim4, trim2 and trim1} -setup {
+test temperature-missing {output with no analysis fails} -body {
+    krevo::run::check_temperature "No. of Data Rows : 1513\n" 27
+} -returnCodes error -result {ngspice reported no analysis temperature}
+
+# Failed runs
+test failure-clean {a clean run has no failure} -body {
+    krevo::run::failure "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1513\n"
+} -result {}
+
+test failure-error {an ngspice error voids the run} -body {
+    krevo::run::failure "ok\nError: no such device or model name n.xtb.xm1\n"
+} -result {Error: no such device or model name n.xtb.xm1}
+
+test failure-timestep {a stopped transient voids the run} -body {
+    krevo::run::failure "doAnalyses: TRAN:  Timestep too small; time = 5.002e-07\ntran simulation(s) aborted\n"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 5.002e-07}
+
+# Session deck
+proc sessionDeck {cells} {
     set ::env(SIGNOFF_HEADER) header.spice
-    set ::env(SIGNOFF_NETLIST) cells.spice
+    set ::env(SIGNOFF_NETLIST) [makeFile $cells cells.spice]
     set file [makeFile {} deck.sp]
-} -body {
-    krevo::run::deck $file 22 0 1.2 1.2 27
+    krevo::run::deck $file
     set channel [open $file]
     set text [read $channel]
     close $channel
-    lmap pin {t4 t3 t2 t1 t0} {regexp "V$pin $pin 0 (\\S+)" $text -> level; set level}
-} -cleanup {
     removeFile deck.sp
-} -result {1.2 0.0 1.2 1.2 0.0}
+    removeFile cells.spice
+    return $text
+}
+
+test deck-top {the project's top level is read when the netlist has none} -body {
+    regexp {netlist/krevo_bias\.spice} [sessionDeck ".subckt krevo_core vdd vss\n.ends\n"]
+} -result 1
+
+test deck-drawn-top {a drawn top in the netlist replaces the project's own} -body {
+    regexp {netlist/krevo_bias\.spice} [sessionDeck ".SUBCKT krevo_bias vdd vss\n.ends\n"]
+} -result 0
+
+test deck-bits {the trim pins follow the code parameter} -body {
+    set text [sessionDeck ".subckt krevo_core vdd vss\n.ends\n"]
+    lmap pin {t4 t3 t2 t1 t0} {regexp "V$pin $pin 0 \\{bit\\d\\*digital\\}" $text}
+} -result {1 1 1 1 1}
 
 # Report and fail on any miss
 set failed $::tcltest::numTests(Failed)

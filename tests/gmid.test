@@ -9,6 +9,7 @@ set cases [file join $here cases gmid]
 source [file join [file dirname $here] gmid size.tcl]
 
 set good [gmid::load_device [file join $cases good] nmos]
+set long [gmid::load_device [file join $cases paired long] nmos]
 
 # Compare numbers to a relative tolerance
 proc near {value expected {tolerance 1e-12}} {
@@ -79,6 +80,11 @@ test between-2 {a point between lines on every axis is the multilinear interpola
 
 test between-3 {gm/id interpolates linearly between table points} -body {
     near [gmid::lookup $good gm/id 0.987 0 0.5 0.3] [lerp 22 12 0.5] 1e-9
+} -result 1
+
+test between-4 {whole numbers on the axis and in the query interpolate as reals} -body {
+    # gm/id at vgs 0.2, vds 0.3 is 24 at l 1 and 25 at l 4
+    near [gmid::lookup $long gm/id 2 0 0.2 0.3] [expr {24 + 1 / 3.0}] 1e-9
 } -result 1
 
 test range-1 {a point outside the table is an error} -body {
@@ -178,48 +184,97 @@ test design-7 {a length without a suffix is rejected} -body {
 # sizing
 
 set tables [file join $cases good]
+set paired [file join $cases paired]
 
 test size-1 {W is id over id/W, rounded to 0.05 um} -body {
-    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 2u -l 0.987u -vds 0.6" inline]
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 2u -l 0.987u -vds 0.3" inline]
     set size [dict get [gmid::size_devices $devices $tables {}] c M1]
-    # id/W at vgs 0.5 is the mean of 8.8e-7 and 4.4e-6 over w 2
-    set density [expr {(8.8e-7 + 4.4e-6) / 2 / 2}]
+    # id/W at vgs 0.5 is the mean of 8e-7 and 4e-6 over w 2
+    set density [expr {(8e-7 + 4e-6) / 2 / 2}]
     list [near [dict get $size vgs] 0.5 1e-9] [near [dict get $size idw] $density 1e-9] \
-        [dict get $size w] [dict get $size note]
-} -result {1 1 1.5 {}}
+        [dict get $size w] [dict get $size tables]
+} -result {1 1 1.65 specified}
 
 test size-2 {W never falls below 0.15 um} -body {
     set devices [gmid::design_script "device c M1 nmos -gmid 6 -id 10n -l 0.13u -vds 0.3" inline]
     dict get [gmid::size_devices $devices $tables {}] c M1 w
 } -result 0.15
 
-test size-3 {a device longer than the tables has its id/W scaled by 0.987/L} -body {
-    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 2u -vds 0.6" inline]
-    set long [dict get [gmid::size_devices $devices $tables] c M1]
-    set vgs [gmid::vgs_for_gmid $good 17 0.987 0 0.6]
-    set density [gmid::lookup $good id/w 0.987 0 $vgs 0.6]
-    set expected [expr {$density * 0.987 / 2}]
-    set width [expr {max(0.15, round(1e-6 / $expected / 0.05) * 0.05)}]
-    list [near [dict get $long vgs] $vgs] [near [dict get $long idw] $expected] \
-        [near [dict get $long w] $width 1e-9] [dict get $long l]
-} -match glob -output "*note: c M1: l 2 um is longer than the longest table, so it is sized from the 0.987 um table with id/W scaled by 0.987/2\n*" \
-    -result {1 1 1 2.0}
+test size-3 {a device longer than the specified tables is read from the long set} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 21 -id 1u -l 2u -vds 0.3" inline]
+    set size [dict get [gmid::size_devices $devices $paired {}] c M1]
+    set vgs [gmid::vgs_for_gmid $long 21 2 0 0.3]
+    set density [gmid::lookup $long id/w 2 0 $vgs 0.3]
+    set width [expr {max(0.15, round(1e-6 / $density / 0.05) * 0.05)}]
+    list [near [dict get $size vgs] $vgs] [near [dict get $size idw] $density] \
+        [near [dict get $size w] $width 1e-9] [dict get $size l] [dict get $size tables]
+} -result {1 1 1 2.0 long}
 
-test size-4 {a device at the longest table is not scaled} -body {
-    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 0.987u -vds 0.6" inline]
-    dict get [gmid::size_devices $devices $tables] c M1 note
-} -output "*c *M1 *nmos*" -match glob -result {}
+test size-4 {a device at the top of the specified tables stays there} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 0.987u -vds 0.3" inline]
+    dict get [gmid::size_devices $devices $paired] c M1 tables
+} -output "*c *M1 *nmos*" -match glob -result specified
 
 test size-5 {instances that share a call share the size} -body {
-    set devices [gmid::design_script "device c {MA MB} nmos -gmid 12 -id 3u -l 0.5u -vds 0.45 -vsb 0.2" inline]
+    set devices [gmid::design_script "device c {MA MB} nmos -gmid 12 -id 3u -l 0.5u -vds 0.3 -vsb 0.2" inline]
     set result [gmid::size_devices $devices $tables {}]
     expr {[dict get $result c MA w] == [dict get $result c MB w] && [dict get $result c MA w] >= 0.15}
 } -result 1
 
 test size-6 {a device shorter than the tables is an error} -body {
-    set devices [gmid::design_script "device c M1 nmos -gmid 12 -id 3u -l 0.1u -vds 0.45" inline]
+    set devices [gmid::design_script "device c M1 nmos -gmid 12 -id 3u -l 0.1u -vds 0.3" inline]
     gmid::size_devices $devices $tables {}
 } -returnCodes error -result {c M1: l 0.1 um is shorter than the shortest table (0.13 um)}
+
+test size-7 {a long device without a long-channel set is an error} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 2u -vds 0.3" inline]
+    gmid::size_devices $devices $tables {}
+} -returnCodes error -match glob \
+    -result {c M1: l 2 um is longer than the specified tables (0.987 um) and there is no long-channel grid *good/long/nmos.grid}
+
+test size-8 {a length between the two sets is an error} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 0.995u -vds 0.3" inline]
+    gmid::size_devices $devices $paired {}
+} -returnCodes error -result {c M1: l 0.995 um is outside both table sets (0.13 .. 0.987 um and 1 .. 4 um)}
+
+test size-9 {a length past the long set is an error} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 17 -id 1u -l 4.5u -vds 0.3" inline]
+    gmid::size_devices $devices $paired {}
+} -returnCodes error -result {c M1: l 4.5 um is outside both table sets (0.13 .. 0.987 um and 1 .. 4 um)}
+
+# drain step
+
+test step-1 {the drain step at a table point} -body {
+    # gm/Id 20 sits on vgs 0.4 at l 1, and vds 0.54 is 0.8 of the way to the 10% higher row
+    set devices [gmid::design_script "device c M1 nmos -gmid 20 -id 1u -l 1u -vds 0.3" inline]
+    set size [dict get [gmid::size_devices $devices $paired {}] c M1]
+    list [near [dict get $size vgs] 0.4 1e-9] [near [dict get $size step] 0.08 1e-9]
+} -result {1 1}
+
+test step-2 {the drain step between lengths is the ratio of interpolated currents} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 18 -id 1u -l 2.5u -vds 0.3 -vsb 0.5" inline]
+    set size [dict get [gmid::size_devices $devices $paired {}] c M1]
+    set vgs [dict get $size vgs]
+    set expected [expr {[gmid::lookup $long id 2.5 0.5 $vgs 0.54] / [gmid::lookup $long id 2.5 0.5 $vgs 0.3] - 1}]
+    list [near [dict get $size step] $expected 1e-9] [expr {[dict get $size step] > 0.04 && [dict get $size step] < 0.08}]
+} -result {1 1}
+
+test step-3 {a drain step past the top of the tables is an error} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 18 -id 1u -l 2u -vds 0.4" inline]
+    gmid::size_devices $devices $paired {}
+} -returnCodes error -result {c M1: the drain step to vds 0.64 V is past the top of the tables (0.6 V)}
+
+test step-4 {the report names the drain step and the table set} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 20 -id 1u -l 1u -vds 0.3" inline]
+    set result [gmid::size_devices $devices $paired {}]
+    set file [makeFile {} report.txt]
+    gmid::write_report $file $result
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [string match "# dId is *0.24 V drain step*" [lindex $lines 0]] \
+        [regexp {^c\s+M1\s+nmos\s.*\s8\.00\s+long$} [lindex $lines end]]
+} -result {1 1}
 
 # summary
 set passed $::tcltest::numTests(Passed)
