@@ -10,13 +10,13 @@ TABLES := build/gmid/nmos.grid build/gmid/pmos.grid build/gmid/long/nmos.grid bu
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := krevo_bank krevo_inputs krevo_rtrim krevo_casgen
+DRAWN := krevo_bank krevo_inputs krevo_casgen krevo_startup krevo_core krevo_rtrim
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 # xschem wants a .xschem folder in HOME, so it gets one of its own under build/.
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists layout tables sizing bias test unit signoff plots clean
+.PHONY: all netlists layout tables sizing bias test unit signoff plots crossings clean
 
 all: netlists tables bias
 
@@ -29,7 +29,10 @@ build/xschem/%.spice: design/%.sch design/%.sym
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/krevo_bias.gds
+
+# The top places the leaves' layouts as they are drawn
+build/layout/krevo_bias.gds: $(LAYOUTS) $(NETLISTS) netlist/krevo_bias.spice
 
 # A leaf's layout takes its sizes from the leaf's netlist
 $(LAYOUTS): build/layout/%.gds: build/xschem/%.spice
@@ -37,7 +40,7 @@ $(LAYOUTS): build/layout/%.gds: build/xschem/%.spice
 # Each leaf's script writes CELL.gds into the folder that Magic runs in.
 # Magic exits with 0 even when a script stops on an error, and waits at its
 # prompt unless stdin is closed, so the rule closes stdin and checks the GDS.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/block.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
@@ -67,18 +70,36 @@ unit: netlists tables
 	tclsh tests/rtrim.test
 	tclsh tests/rules.test
 
+# The macro's configuration runs beside the others, which run one at a time
+# on two cores, and each log is printed once its run is over
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@rm -f build/signoff-logs/*.log
+	@status=0; \
+	echo "signoff run signoff/krevo.toml (beside the others)"; \
+	signoff run -j 6 signoff/krevo.toml > build/signoff-logs/krevo.log 2>&1 & main=$$!; \
+	for config in $(filter-out signoff/krevo.toml,$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j 2 $$config > build/signoff-logs/$$name.log 2>&1 || status=1; \
+	    cat build/signoff-logs/$$name.log; \
 	done; \
+	wait $$main || status=1; \
+	echo "signoff run signoff/krevo.toml"; \
+	cat build/signoff-logs/krevo.log; \
 	echo "Pending items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
 
-# Datasheet plots, committed as doc/*.png
-plots: netlists
+# Bench runs at the specification's crossings, outside CI
+crossings: netlists layout
+	tclsh crossings/run.tcl
+
+# Datasheet plots, committed as doc/*.png, and the macro's layout
+PYTHON_EXE ?= python3
+plots: netlists layout
 	tclsh doc/plots.tcl
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/krevo_bias.gds doc/layout.png 900
 
 clean:
 	rm -rf build

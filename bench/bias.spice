@@ -11,8 +11,9 @@ Krevo bias at mid code
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* release from a settled power-down, so the run never starts conducting
-Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+* enabled; the start-up injector leaves the running state as the only
+* operating point
+Vpdn pdn_in 0 {vddd}
 Vt4 t4 0 {bit4*vddd}
 Vt3 t3 0 {bit3*vddd}
 Vt2 t2 0 {bit2*vddd}
@@ -25,17 +26,15 @@ Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.vidd) i(vsup) i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2)
 + i(v.xtb.xfix.visink3) i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-tran 2n 5u
-
-* average the last microsecond
-meas tran sink0 avg i(v.xtb.xfix.visink0) from=4u to=5u
-meas tran sink1 avg i(v.xtb.xfix.visink1) from=4u to=5u
-meas tran sink2 avg i(v.xtb.xfix.visink2) from=4u to=5u
-meas tran sink3 avg i(v.xtb.xfix.visink3) from=4u to=5u
-meas tran source0 avg i(v.xtb.xfix.visource0) from=4u to=5u
-meas tran source1 avg i(v.xtb.xfix.visource1) from=4u to=5u
-meas tran pin avg i(v.xtb.xfix.vidd) from=4u to=5u
-meas tran supply avg i(vsup) from=4u to=5u
+op
+let sink0 = i(v.xtb.xfix.visink0)
+let sink1 = i(v.xtb.xfix.visink1)
+let sink2 = i(v.xtb.xfix.visink2)
+let sink3 = i(v.xtb.xfix.visink3)
+let source0 = i(v.xtb.xfix.visource0)
+let source1 = i(v.xtb.xfix.visource1)
+let pin = i(v.xtb.xfix.vidd)
+let supply = i(vsup)
 
 * print the six outputs in uA
 let isink0_ua = -sink0*1e6

@@ -4,9 +4,9 @@ Krevo cascode generator vbn current
 Vsup vdd 0 {vdd}
 
 * core gates from kit diodes sized as the core's MP1 and MN4, each fed 10 uA
-XMP1 vpg vpg vdd vdd sg13_lv_pmos w=63.4u l=2u ng=32 m=1
+XMP1 vpg vpg vdd vdd sg13_lv_pmos w=63.4u l=2u ng=10 m=1
 Ipg vpg 0 10u
-XMN4 vng vng 0 0 sg13_lv_nmos w=8.7u l=16u ng=9 m=1
+XMN4 vng vng 0 0 sg13_lv_nmos w=8.7u l=16u ng=6 m=1
 Ing vdd vng 10u
 
 * enabled

@@ -64,8 +64,9 @@ proc krevo::run::check_temperature {text temperature} {
 
 # Write the deck of a session
 # Code, supplies and test enable are parameters, so that one ngspice process
-# can run every reading of a sample and keep its mismatch draw. The macro is
-# released from power-down at 0.2 us and read over 2.5 to 3 us.
+# can run every reading of a sample and keep its mismatch draw. Each reading
+# is an operating point of the enabled macro, where the start-up injector
+# leaves the running state as the only solution.
 proc krevo::run::deck {file} {
     variable root
 
@@ -94,7 +95,7 @@ $top
 .param bit0={code-2*floor(code/2)}
 Vsup vsup 0 {supply}
 Vddd vddd 0 {digital}
-Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u {digital})
+Vpdn pdn_in 0 {digital}
 Vt4 t4 0 {bit4*digital}
 Vt3 t3 0 {bit3*digital}
 Vt2 t2 0 {bit2*digital}
@@ -178,18 +179,16 @@ proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperatu
     }
     command reset
     command "option temp=$temperature"
-    set text [command "tran 2n 3u"]
+    set text [command op]
     check_temperature $text $temperature
 
     set names itest_ua
-    command "meas tran itest avg i(v.xtb.xfix.vitest) from=2.5u to=3u"
-    command "let itest_ua = -itest*1e6"
+    command "let itest_ua = -i(v.xtb.xfix.vitest)*1e6"
     foreach name $outputs {
-        command "meas tran $name avg i(v.xtb.xfix.v$name) from=2.5u to=3u"
         if {[string match isink* $name]} {
-            command "let ${name}_ua = -$name*1e6"
+            command "let ${name}_ua = -i(v.xtb.xfix.v$name)*1e6"
         } else {
-            command "let ${name}_ua = $name*1e6"
+            command "let ${name}_ua = i(v.xtb.xfix.v$name)*1e6"
         }
         lappend names ${name}_ua
     }

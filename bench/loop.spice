@@ -1,5 +1,7 @@
 Krevo core loop gain
-.option method=gear reltol=1e-4
+* The default solver, since KLU missed this deck's operating point on the
+* schematic at slow
+.option method=gear reltol=1e-4 sparse
 
 * The loop is broken at the gate of the core's wide device (vpgm), which is
 * closed at DC by a 1 GH choke and driven in AC through 1 F. The other leaves

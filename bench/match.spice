@@ -5,7 +5,7 @@ Krevo output matching, untrimmed
 
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
-Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u {vddd})
+Vpdn pdn_in 0 {vddd}
 Vt4 t4 0 {vddd}
 Vt3 t3 0 0
 Vt2 t2 0 0
@@ -17,11 +17,11 @@ Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink3) i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-tran 2n 3u
-meas tran sink0 avg i(v.xtb.xfix.visink0) from=2.5u to=3u
-meas tran sink3 avg i(v.xtb.xfix.visink3) from=2.5u to=3u
-meas tran source0 avg i(v.xtb.xfix.visource0) from=2.5u to=3u
-meas tran source1 avg i(v.xtb.xfix.visource1) from=2.5u to=3u
+op
+let sink0 = i(v.xtb.xfix.visink0)
+let sink3 = i(v.xtb.xfix.visink3)
+let source0 = i(v.xtb.xfix.visource0)
+let source1 = i(v.xtb.xfix.visource1)
 let sink_pct = (sink0 - sink3)/(sink0 + sink3)*200
 let source_pct = (source0 - source1)/(source0 + source1)*200
 print sink_pct source_pct

@@ -1,7 +1,8 @@
 Krevo power-down current
 .include $ROOT/netlist/krevo_bias.spice
 .include $ROOT/bench/krevo_tb.spice
-.option method=gear reltol=1e-4
+* Gear at the default reltol, as in the wakeup bench
+.option method=gear
 
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -23,7 +24,7 @@ Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 save i(v.xtb.xfix.vidd)
-tran 2n 23u
+tran 2n 23u 0 20n
 meas tran enabled avg i(v.xtb.xfix.vidd) from=8u to=9u
 meas tran aborted avg i(v.xtb.xfix.vidd) from=13u to=14u
 meas tran test avg i(v.xtb.xfix.vidd) from=22u to=23u

@@ -3,14 +3,14 @@ Krevo supply rejection
 .include $ROOT/bench/krevo_tb.spice
 .option method=gear reltol=1e-4
 
-* vdd and vddd step together through 1.08, 1.2 and 1.32 V, 3 us at each
+* vdd and vddd swept together through 1.08, 1.2 and 1.32 V, with pd_n high
 .param code=16
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
-Vsup vsup 0 pwl(0 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
-Vddd vddd 0 pwl(0 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
-Vpdn pdn_in 0 pwl(0 0 0.2u 0 0.2002u 1.08 3u 1.08 3.5u 1.2 6u 1.2 6.5u 1.32)
+Vsup vsup 0 {vdd}
+Eddd vddd 0 vsup 0 1
+Epdn pdn_in 0 vsup 0 1
 Bt4 t4 0 v={bit4}*v(vddd)
 Bt3 t3 0 v={bit3}*v(vddd)
 Bt2 t2 0 v={bit2}*v(vddd)
@@ -26,16 +26,13 @@ save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.x
 foreach trimcode 16 31
   alterparam code=$trimcode
   reset
-  tran 2n 9u
+  dc vsup 1.08 1.32 0.12
 
   * largest movement of any output, against its value at 1.2 V
   let shift = 0
   foreach pin visink0 visink1 visink2 visink3 visource0 visource1
-    meas tran low avg i(v.xtb.$pin) from=2.5u to=3u
-    meas tran mid avg i(v.xtb.$pin) from=5.5u to=6u
-    meas tran high avg i(v.xtb.$pin) from=8.5u to=9u
-    compose levels values ($&low) ($&mid) ($&high)
-    let moved = (vecmax(levels) - vecmin(levels))/abs(mid)*100
+    let levels = i(v.xtb.xfix.$pin)
+    let moved = (vecmax(levels) - vecmin(levels))/abs(levels[1])*100
     if moved > shift
       let shift = moved
     end

@@ -1,13 +1,16 @@
 Krevo start-up on supply ramps
 .include $ROOT/bench/krevo_tb.spice
-.option method=gear reltol=1e-4
+* Gear at the default reltol, as in the wakeup bench
+.option method=gear
 
 * both supplies ramp from 0 V with pd_n tied high on vddd
 .param ramp=1u
 Vsup vsup 0 pwl(0 0 {ramp} {vdd})
 Vddd vddd 0 pwl(0 0 {ramp} {vddd})
 Epdn pdn_in 0 vddd 0 1
-Et4 t4 0 vddd 0 1
+
+* code 0, the lowest core current, where the sense device is weakest
+Vt4 t4 0 0
 Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
@@ -24,7 +27,7 @@ Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb_split
 save i(v.xtb.xdut.vcore) i(v.xtb.xdut.vinj)
 + i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
 + i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-tran 2n 4u
+tran 10n 4u
 meas tran core1 find i(v.xtb.xdut.vcore) at=4u
 meas tran inj1 find i(v.xtb.xdut.vinj) at=4u
 meas tran out10 find i(v.xtb.xfix.visink0) at=4u

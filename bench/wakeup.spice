@@ -1,7 +1,9 @@
 Krevo wake-up from power-down
 .include $ROOT/netlist/krevo_bias.spice
 .include $ROOT/bench/krevo_tb.spice
-.option method=gear reltol=1e-4
+* Gear at the default reltol: 1e-4 moved the settle time by under 2 ns at
+* tt and took seven times as long on the extracted macro
+.option method=gear
 
 .param code=16
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
@@ -10,8 +12,8 @@ Krevo wake-up from power-down
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* settled power-down, then pd_n released at 2 us with a 200 ps edge
-Vpdn pdn_in 0 pwl(0 0 2u 0 2.0002u {vddd})
+* settled power-down, then pd_n released at 0.5 us with a 200 ps edge
+Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
 Vt4 t4 0 {bit4*vddd}
 Vt3 t3 0 {bit3*vddd}
 Vt2 t2 0 {bit2*vddd}
@@ -23,7 +25,7 @@ Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 let settle = 0
-let release = 2.0001e-6
+let release = 0.5001e-6
 
 * The wake time scales with the core current, so the lowest and highest
 * codes are run beside the middle one.
@@ -32,15 +34,18 @@ foreach trimcode 0 31 16
   reset
   save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
   + i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-  tran 1n 12.2u
+  * 10 ns maximum step, read on a 1 ns grid so that the 1% crossing is
+  * interpolated rather than taken at the last simulated point
+  tran 1n 5u 0 10n
+  linearize
 
-  * final values 10 us after release
-  meas tran final0 find i(v.xtb.xfix.visink0) at=12.0001u
-  meas tran final1 find i(v.xtb.xfix.visink1) at=12.0001u
-  meas tran final2 find i(v.xtb.xfix.visink2) at=12.0001u
-  meas tran final3 find i(v.xtb.xfix.visink3) at=12.0001u
-  meas tran final4 find i(v.xtb.xfix.visource0) at=12.0001u
-  meas tran final5 find i(v.xtb.xfix.visource1) at=12.0001u
+  * final values 4.49 us after release, several wake times on
+  meas tran final0 find i(v.xtb.xfix.visink0) at=4.99u
+  meas tran final1 find i(v.xtb.xfix.visink1) at=4.99u
+  meas tran final2 find i(v.xtb.xfix.visink2) at=4.99u
+  meas tran final3 find i(v.xtb.xfix.visink3) at=4.99u
+  meas tran final4 find i(v.xtb.xfix.visource0) at=4.99u
+  meas tran final5 find i(v.xtb.xfix.visource1) at=4.99u
 
   * last time outside 1% of the final value, for each output
   let late0 = vecmax((abs(i(v.xtb.xfix.visink0)/final0 - 1) gt 0.01)*time)

@@ -71,7 +71,7 @@ C {lab_pin.sym} 980 -200 0 0 {name=l66 lab=vcp}
 C {lab_pin.sym} 1020 -170 0 1 {name=l67 lab=vcp}
 C {lab_pin.sym} 1020 -200 0 1 {name=l68 lab=vdd}
 T {vcp pull, a quarter MN4 copy on vng} 1020 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MNP l=16u w=2.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MNP l=16u w=2.175u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l69 lab=vcp}
 C {lab_pin.sym} 980 100 0 0 {name=l70 lab=vng}
 C {lab_pin.sym} 1020 130 0 1 {name=l71 lab=npf}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 2020 70 0 1 {name=l133 lab=vpd}
 C {lab_pin.sym} 1980 100 0 0 {name=l134 lab=vcn}
 C {lab_pin.sym} 2020 130 0 1 {name=l135 lab=nk}
 C {lab_pin.sym} 2020 100 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNK l=16u w=4.35u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNK l=16u w=4.35u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l137 lab=nk}
 C {lab_pin.sym} 1980 400 0 0 {name=l138 lab=vng}
 C {lab_pin.sym} 2020 430 0 1 {name=l139 lab=vss}

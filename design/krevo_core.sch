@@ -17,25 +17,25 @@ C {iopin.sym} -380 -210 0 0 {name=p6 lab=rs}
 C {ipin.sym} -380 -180 0 0 {name=p7 lab=pd}
 C {ipin.sym} -380 -150 0 0 {name=p8 lab=pd_b}
 T {unit diode} 20 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=2u w=63.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=2u w=63.4u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vpg}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vpg}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 T {sixteen units under the trim array} 320 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MP2 l=2u w=1014.4u ng=512 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MP2 l=2u w=1014.4u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=rs}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vpgm}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=vng}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {mirror, takes the supply step} 20 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 l=16u w=8.7u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, takes the supply step; fingers of 1.45 um as the output copy MNK} 20 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 l=16u w=8.7u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l9 lab=vpg}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=vng}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
 T {mirror diode} 320 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN4 l=16u w=8.7u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN4 l=16u w=8.7u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=vng}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vng}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
@@ -52,13 +52,3 @@ C {lab_pin.sym} 620 70 0 1 {name=l21 lab=vng}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l24 lab=vss}
-T {estimated wire loads} 920 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 900 -230 0 1 {name=l25 lab=vpg}
-C {lab_pin.sym} 900 -170 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 1 {name=l27 lab=vng}
-C {lab_pin.sym} 1000 -170 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 1 {name=l29 lab=rs}
-C {lab_pin.sym} 1100 -170 0 1 {name=l30 lab=vss}

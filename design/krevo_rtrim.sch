@@ -66,7 +66,7 @@ C {lab_pin.sym} 1400 30 0 1 {name=l39 lab=u4_14}
 C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=RU4_15 w=1u l=13u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l40 lab=u4_14}
 C {lab_pin.sym} 1500 30 0 1 {name=l41 lab=s3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MS4 l=0.13u w=400u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MS4 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1600 0 0 0 {name=l43 lab=g4}
 C {lab_pin.sym} 1640 30 0 1 {name=l44 lab=s3}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 2400 30 0 1 {name=l59 lab=u3_6}
 C {sg13g2_pr/rsil.sym} 2500 0 0 0 {name=RU3_7 w=1u l=13u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 1 {name=l60 lab=u3_6}
 C {lab_pin.sym} 2500 30 0 1 {name=l61 lab=s2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2620 0 0 0 {name=MS3 l=0.13u w=400u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 0 0 0 {name=MS3 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2640 -30 0 1 {name=l62 lab=s3}
 C {lab_pin.sym} 2600 0 0 0 {name=l63 lab=g3}
 C {lab_pin.sym} 2640 30 0 1 {name=l64 lab=s2}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 200 330 0 1 {name=l71 lab=u2_2}
 C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=RU2_3 w=1u l=13u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l72 lab=u2_2}
 C {lab_pin.sym} 300 330 0 1 {name=l73 lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=MS2 l=0.13u w=400u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=MS2 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 270 0 1 {name=l74 lab=s2}
 C {lab_pin.sym} 400 300 0 0 {name=l75 lab=g2}
 C {lab_pin.sym} 440 330 0 1 {name=l76 lab=s1}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 600 330 0 1 {name=l79 lab=u1_0}
 C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=RU1_1 w=1u l=13u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 1 {name=l80 lab=u1_0}
 C {lab_pin.sym} 700 330 0 1 {name=l81 lab=s0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 300 0 0 {name=MS1 l=0.13u w=400u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 300 0 0 {name=MS1 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 270 0 1 {name=l82 lab=s1}
 C {lab_pin.sym} 800 300 0 0 {name=l83 lab=g1}
 C {lab_pin.sym} 840 330 0 1 {name=l84 lab=s0}
@@ -135,7 +135,7 @@ T {trim0: 1 Ru} 1000 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=RU0_0 w=1u l=13u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 1 {name=l86 lab=s0}
 C {lab_pin.sym} 1000 330 0 1 {name=l87 lab=sb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 300 0 0 {name=MS0 l=0.13u w=400u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 300 0 0 {name=MS0 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 270 0 1 {name=l88 lab=s0}
 C {lab_pin.sym} 1100 300 0 0 {name=l89 lab=g0}
 C {lab_pin.sym} 1140 330 0 1 {name=l90 lab=sb}

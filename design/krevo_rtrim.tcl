@@ -25,7 +25,7 @@ set width 1u
 # Each switch must stay under Ru/10 (8.8 Ohm) at ss, wcs and -40 C with its
 # source at 1.08 V and its gate at vss.
 set switchWidth 400u
-set switchFingers 200
+set switchFingers 40
 
 set lines {}
 set label 0

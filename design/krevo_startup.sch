@@ -6,7 +6,7 @@ S {}
 E {}
 T {Krevo start-up injector} -420 -560 0 0 0.5 0.5 {}
 T {The pull-up charges sn, which turns on MINJ and pulls vpg down through inj.
-Once the core conducts, MS (an eighth of MN4) holds sn near vss and MINJ is off.
+Once the core conducts, MS (a quarter of MN4) holds sn near vss and MINJ is off.
 inj is its own pin so that a bench can put an ammeter in it; the top joins it to vpg.
 In power-down the pull-up is cut by its own gate and sn is clamped to vss.} -420 -500 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=vdd}
@@ -21,8 +21,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=sn}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {sense copy, an eighth of MN4} 20 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MS l=16u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense copy, a quarter of MN4} 20 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MS l=16u w=2.175u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=sn}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vng}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
@@ -39,7 +39,3 @@ C {lab_pin.sym} 620 70 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 580 100 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 620 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
-T {estimated wire load} 320 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 1 {name=l17 lab=sn}
-C {lab_pin.sym} 320 -170 0 1 {name=l18 lab=vss}

@@ -11,7 +11,7 @@ scaled krevo_core MN3 nmos -of MN4 -count 1 -id 10u -vds 0.6
 # copies on vng: the cascoded one that sets the outputs, the vcp pull, the start-up sense
 scaled krevo_casgen MNK nmos -of {krevo_core MN4} -count 0.5 -id 5u -vds 0.3
 scaled krevo_casgen MNP nmos -of {krevo_core MN4} -count 0.25 -id 2.5u -vds 0.3
-scaled krevo_startup MS nmos -of {krevo_core MN4} -count 0.125 -id 1.25u -vds 0.2
+scaled krevo_startup MS nmos -of {krevo_core MN4} -count 0.25 -id 2.5u -vds 0.2
 
 # vpd mirror into the vbn diode, and the vpg copy into the vcn diode
 device krevo_casgen {MPA0 MPA1 MPA2 MPA3} pmos -gmid 10 -id 10u -l 2u -vds 0.5

@@ -1,7 +1,7 @@
 Krevo bias macro datasheet
 ==========================
 
-Krevo supplies four 10 uA sinks and two 10 uA sources from a 1.2 V analog supply (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2. A five-bit code trims every output at once, and the macro wakes from power-down in about 0.4 us. This release is characterised on the schematic with estimated wire loads; no layout figure exists yet.
+Krevo supplies four 10 uA sinks and two 10 uA sources from a 1.2 V analog supply (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2. A five-bit code trims every output at once, and the macro wakes from power-down in under 0.9 us at any code and corner. This release is characterised on its extracted layout: every figure below comes from a run of the drawn, extracted macro unless it says otherwise.
 
 Pins
 ----
@@ -24,7 +24,7 @@ Pins
    * - trim4..trim0
      - input
      - vddd
-     - trim code, trim4 most significant; each bit drives an NMOS switch gate
+     - trim code, trim4 most significant; each bit drives a PMOS switch in the trim array through a level shifter
    * - test_en
      - input
      - vddd
@@ -42,12 +42,12 @@ Pins
      - pin at 0.5 V
      - 10 uA replica sink, off unless test_en
 
-The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. Only the pd_n and test_en input stages take these levels on vdd. Neither draws current in power-down, whatever level test_en holds, and an unpowered digital domain leaves pd_n low, so the macro stays powered down.
+The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. The pd_n and test_en input stages and the trim bits' level shifters take these levels on vdd. None of them draws static current, the test_en stage draws none in power-down whatever level test_en holds, and an unpowered digital domain leaves pd_n low, so the macro stays powered down.
 
 Wake-up sequence
 ----------------
 
-Hold pd_n low for power-down. Every bias gate is clamped, the trim array and the vcp pull are opened at their feet, and the supply current falls to 0.153 uA at ff, 1.32 V and 85 C. When pd_n rises, the start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value 360 ns after the pd_n edge at typical, 380 ns at slow and 339 ns at fast. The outputs overshoot by about 30% near 150 ns, so a load that cannot take 13 uA must wait the full wake-up time. Dropping pd_n at any point returns the macro to power-down, including within 80 ns of a release.
+Hold pd_n low for power-down. Every bias gate is clamped, the trim switches open, the vcp pull is opened at its foot, and the supply current falls to 0.167 uA at ff, 1.32 V and 85 C. When pd_n rises, the start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value 825 ns after the pd_n edge at typical, 880 ns at slow and 719 ns at fast, the worst of codes 0, 16 and 31 each time. The wake time scales with the core current, so code 0 is the slowest. At typical and code 16 the outputs overshoot by about 3.5% near 430 ns (schematic, ``make plots``). Dropping pd_n at any point returns the macro to power-down, including within 80 ns of a release.
 
 .. image:: wakeup.png
 
@@ -56,14 +56,14 @@ Trim procedure
 
 Set test_en high and load the pins at their specified levels, at 27 C and 1.2 V. The procedure in trim/trim.tcl (``krevo::trim::search``) takes a command that sets a code and returns the itest reading in uA. It sets the bits from trim4 down, keeping each bit while itest stays at or below 10 uA, then reads the neighbouring code and keeps whichever of the last two lies nearer 10 uA. It takes six readings at most. It stops with an error when a reading is not a finite number between 2 and 20 uA, or when the chosen code is more than one step from 10 uA, which marks a part outside the trim reach. Program the chosen code into the trim pins and set test_en low.
 
-At typical, code 16 gives 9.75 uA, code 0 gives 8.02 uA and code 31 gives 12.12 uA. The largest step is 1.62% (code 27 to 28), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs.
+At typical, code 16 gives 9.97 uA, code 0 gives 8.25 uA and code 31 gives 12.30 uA (schematic, ``make plots``), a reach of -17.2% to +23.4%. The largest step is 1.59% (code 23 to 24), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs. The reach covers ss MOS with rsil bcs (18.0% low at code 16) and ff MOS with rsil wcs (13.7% high), as doc/crossings.rst reports.
 
 .. image:: trim_codes.png
 
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/krevo.toml`` on the schematic, or, for the per-corner split of a row that run reports as a worst case and for matching at slow and fast, from ``signoff sim signoff/krevo.toml BENCH --corner CORNER`` on the same decks and seeds, at the corners tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V).
+Every figure below comes from ``signoff run signoff/krevo.toml`` on 2026-12-25, on the extracted macro and leaves, split by corner from that run's own folders. The corners are tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Matching runs at tt alone and the power-down current at fast alone, as the specification asks. A blank cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -75,76 +75,130 @@ Every figure below comes from ``signoff run signoff/krevo.toml`` on the schemati
      - fast
      - Limit
    * - Untrimmed output error
-     - code 16
-     - 2.52%
-     - 22.98%
-     - 26.10%
+     - code 16, worst of six outputs against 10 uA
+     - 0.32%
+     - 14.53%
+     - 17.61%
      - 5% at tt, 30%
    * - Trimmed output error
-     - worst of six outputs; 30 mismatch samples at tt, nominal at slow and fast
+     - trimmed at 27 C and 1.2 V; 30 samples at tt, 10 at slow and fast
      - 1.71%
-     - 0.03% (code 31)
-     - 0.46% (code 1)
-     - 3% at tt
+     - 1.90%
+     - 1.76%
+     - 3%
    * - Trimmed output error over supply and temperature
-     - trimmed at 27 C and 1.2 V; 1.08 to 1.32 V, -40 to 85 C, vddd 1.08 to 1.32 V
-     - 5.97%
-     - 6.04%
-     - 5.16%
+     - trimmed at 27 C and 1.2 V, then -40 to 85 C, 1.08 to 1.32 V
+     - 3.82%
+     - 3.95%
+     - 5.09%
      - 12%
    * - Output movement over supply
-     - vdd and vddd 1.08 to 1.32 V, codes 16 and 31
-     - 8.27%
-     - 10.23%
-     - 6.91%
-     - 3% (not met)
+     - 1.08 to 1.32 V, codes 16 and 31
+     - 2.05%
+     - 2.50%
+     - 2.08%
+     - 3%
    * - Wake-up to 1%
-     - from settled power-down
-     - 360 ns
-     - 380 ns
-     - 339 ns
+     - worst of codes 0, 31 and 16
+     - 825 ns
+     - 880 ns
+     - 719 ns
      - 1.5 us
    * - Sink matching
      - sigma of isink0 against isink3, 30 samples, untrimmed
-     - 0.44%
-     - 0.59%
-     - 0.34%
+     - 0.42%
+     -
+     -
      - 1%
    * - Source matching
      - sigma of isource0 against isource1, 30 samples, untrimmed
-     - 0.53%
-     - 0.66%
-     - 0.44%
+     - 0.41%
+     -
+     -
      - 1%
    * - Enabled supply current
      - code 16, sourced current included
-     - 118.0 uA
-     - 93.0 uA
-     - 152.3 uA
+     - 119.4 uA
+     - 102.9 uA
+     - 139.9 uA
      - 190 uA at tt
    * - Power-down supply current
      - worst of three entries into power-down
-     - 0.009 uA
-     - 0.001 uA
-     - 0.153 uA
+     -
+     -
+     - 0.167 uA
      - 0.5 uA at fast
    * - Core loop gain peak
      - loop broken at the mirror gate
-     - 0.494
-     - 0.510
-     - 0.489
+     - 0.376
+     - 0.388
+     - 0.369
      - 0.8
    * - Core current after a supply ramp
-     - 1 us and 1 ms ramps, 10 samples, lowest
-     - 9.82 uA
-     - 7.79 uA
-     - 12.60 uA
+     - 1 us and 1 ms ramps, code 0, 10 samples, lowest
+     - 8.62 uA
+     - 7.62 uA
+     - 9.93 uA
      - at least 5 uA
+   * - Injector current once released
+     - 1 us and 1 ms ramps, code 0, 10 samples, highest
+     - 0.29 nA
+     - 0.0004 nA
+     - 16.0 nA
+     - 100 nA
+   * - Lowest output after a supply ramp
+     - 1 us and 1 ms ramps, code 0, 10 samples
+     - 8.08 uA
+     - 6.85 uA
+     - 9.60 uA
+     - at least 5 uA
+   * - MSB trim switch resistance
+     - in units of one rsil segment
+     - 0.052
+     - 0.072
+     - 0.039
+     - 0.1
 
-The untrimmed output has a shallow minimum near 15 C and rises by about 1.4% at each end of the temperature range. It moves with the supply by about 8% over the full range, which is the row that this release misses.
+Without mismatch, the schematic figures lie within 0.1% of these, and the mismatch figures differ by the draws, as README.md explains. The wake-up is faster on the schematic (715 ns at slow), because the drawn wiring adds about 3.9 pF to the macro's nets. README.md gives both columns.
+
+At typical and code 16 the untrimmed output falls steadily with temperature, from 10.27 uA at -40 C to 9.81 uA at 85 C, and it rises with the supply by 1.5% to 2.0% from 1.08 to 1.32 V, depending on the temperature (schematic, ``make plots``).
 
 .. image:: current_temperature.png
 
 .. image:: current_supply.png
 
 The plots come from ``make plots`` (doc/plots.tcl), which runs ngspice on the schematic netlists at the typical corner.
+
+Layout
+------
+
+The macro is 482.7 um by 230.0 um (111,014 um2, bounding box). The leaves are stacked, the output bank at the bottom and the input stages at the top, with a routing channel between each two, and every pin leaves on a column at the left edge, where the macro's pins are labelled at the top. The leaves take 31,700 um2 together, and the floorplan has not been compacted yet.
+
+.. image:: layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area
+     - Contents
+   * - krevo_core
+     - 6,900 um2
+     - common-centroid PMOS pair, interdigitated NMOS mirror, clamps
+   * - krevo_rtrim
+     - 10,433 um2
+     - 116 rsil units in one row with a tie ring, five PMOS switches, level shifters
+   * - krevo_bank
+     - 10,604 um2
+     - common-centroid sink and source rows with cascodes and dummies
+   * - krevo_casgen
+     - 3,016 um2
+     - vpd copies beside their diode, cascode bias diodes
+   * - krevo_startup
+     - 563 um2
+     - sense copy, pull-up, injector
+   * - krevo_inputs
+     - 181 um2
+     - pd_n and test_en stages
+
+Every leaf and the top pass the kit's DRC and LVS in their own configurations. The project's own rule measure finds every N+ area within 8.74 um of a substrate tie (LU.b asks 20 um) and no wide-metal spacing below its rule, with 0.005 um of margin at the closest point.

@@ -6,7 +6,7 @@ Each note gives the attempt, what the run showed, its cause and the fix. Runs na
 Core supply rejection
 ---------------------
 
-The NMOS-pair core of the first cut missed the supply row (3%) in three recorded attempts. The core was then rebuilt with a PMOS pair, and the row is met on the schematic (2.05% at tt, 2.43% at slow and 1.99% at fast, ``signoff sim signoff/krevo.toml psr``).
+The NMOS-pair core of the first cut missed the supply row (3%) in three recorded attempts. The core was then rebuilt with a PMOS pair, and the row is met on the extracted macro (2.05% at tt, 2.50% at slow and 2.08% at fast, ``signoff run signoff/krevo.toml``, 2026-12-25). The design aim of 2.4% at every corner is missed at slow by 0.1%, and no further attempt was made in this release.
 
 Attempt 1, the first cut (K = 4, M1 and M2 at 4 um, M3 and M4 at 2 um). The psr bench at every corner gave 8.27% at tt, 10.23% at slow and 6.91% at fast (``signoff sim signoff/krevo.toml psr``, schematic). A scratch run of the core alone gave 7.4% at tt. The cause is the NMOS M2 pair, whose drain sits at vdd less the VSG of M4, so it takes the whole supply step. In this kit the lv NMOS has a relative output conductance of 0.30/V at 4 um in weak inversion, and still 0.12/V at 40 um (scratch, one device at VGS 0.25 V).
 
@@ -40,7 +40,7 @@ The first cut drew 0.62 uA in power-down at ff, 1.32 V and 85 C (scratch, agains
 Trim switch resistance
 ----------------------
 
-With 100 um switches the step from code 15 to 16 was 1.70% at tt (scratch), at the limit, because the MSB transition adds three switch resistances to one Ru. The switches became 200 um. Once the array moved to vdd with PMOS switches, 200 um gave 0.139 Ru at slow (``signoff sim signoff/krevo.toml switch --corner slow``), because the unit falls to 88 Ohm at -40 C. The PMOS switches are now 400 um, at 0.070 Ru.
+With 100 um switches the step from code 15 to 16 was 1.70% at tt (scratch), at the limit, because the MSB transition adds three switch resistances to one Ru. The switches became 200 um. Once the array moved to vdd with PMOS switches, 200 um gave 0.139 Ru at slow (``signoff sim signoff/krevo.toml switch --corner slow``), because the unit falls to 88 Ohm at -40 C. The PMOS switches are now 400 um, at 0.070 Ru with 2 um fingers and 0.072 Ru with the 10 um fingers drawn now.
 
 Floating level-shifter latches
 ------------------------------
@@ -51,6 +51,23 @@ Cascode generator zero-current state
 ------------------------------------
 
 The planned generator pulled vcp with a vbn device. Released from a clamped power-down at tt, the core ran (vng 0.30 V) but vbn stayed at 0 V, vcp at 1.15 V and every output at 0.5 nA 10 us later (scratch). The copies' cascodes need vcp, and vcp needed vbn. vcp is now pulled by an M1 copy on vng, which the core alone starts.
+
+Extracted core in power-down
+----------------------------
+
+Once the core was drawn, the psr and wakeup benches stopped at slow a few nanoseconds into power-down with "timestep too small" on an output ammeter (``signoff sim signoff/krevo.toml psr --corner slow`` and ``wakeup --corner slow``, extracted leaves). Swapping each extracted leaf for its schematic in turn (scratch) pointed at the core, and within it at MP2: Magic extracts its 160 fingers one by one, half with drain and source swapped, and with the swapped ones off and their drain at vdd, ngspice could not meet its 1 pA current tolerance on the supply branch. 160 such kit devices alone, with gate and source held through 10 kOhm, fail the same way, while 10 do not, and neither does the schematic's single 160-finger instance. The configurations now set ``abstol=1e-11`` (10 pA), which is far below every figure judged.
+
+Trim array and the top floorplan
+--------------------------------
+
+The top layout first found its leaves' pins by the first label of each name, and the trim array also labelled its vdd tap riser on Metal3 inside the cell, so the top would have joined vdd there. The array now labels only its switch taps inside (for the switch bench), and the top reads each pin's metal and edge from the label it finds.
+
+Run time of the extracted macro
+-------------------------------
+
+The first run of ``signoff run signoff/krevo.toml`` on the extracted macro took 19 minutes of its spec check on eight cores, too long for CI. The wakeup bench alone took 15 minutes a corner: ``tran 1n`` capped the step at 1 ns and reltol 1e-4 held it there. A scratch run of one code at tt gave 746.7 ns at that setting and 745.9 ns with a 10 ns cap, the default reltol and the waveform read on a 1 ns grid (``linearize``), in 26 s instead of 8 minutes, so the bench now runs that way. The benches that read settled currents (bias, psr, match and the trim and accuracy sessions) now take an operating point, or a DC sweep of the supply in psr, in place of a transient, and give the same figures (psr at tt on the schematic: 2.054% both ways). The trim array's switches went from 200 fingers of 2 um to 40 of 10 um, which cut 800 devices from the extracted netlist and moved the MSB switch from 0.070 to 0.072 Ru at slow, and KLU replaced the default solver.
+
+While the startup bench's 1 ms ramp ran at a 5 us maximum step, one slow sample stopped with "timestep too small" at 0.40 ms in the kit buffer that drives pd_n, at about 0.43 V of supply. The ramp is back at a 1 us step. With the planted start-up fault, the same sample then stopped at 0.38 ms, so the faulted copy gave no value and the fault was not caught. A scratch rerun of that sample passed with reltol 1e-4, with a 0.5 us step, and with KLU, which the configurations now use.
 
 Bench slips
 -----------

@@ -25,7 +25,7 @@ set header ".lib $models/cornerMOSlv.lib mos_tt
 .lib $models/cornerCAP.lib cap_typ
 .include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 "
-foreach cell {krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank} {
+foreach cell {krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank} {
     append header ".include $root/build/xschem/$cell.spice\n"
 }
 append header ".include $root/netlist/krevo_bias.spice

@@ -12,7 +12,10 @@
 # A device that must be an exact multiple of one sized earlier, such as the
 # wide side of a pair or a fractional copy, takes that device's W times COUNT
 # and its L, and is read at its own current:
-#     scaled CELL INSTANCES TYPE -of ?CELL? INSTANCE -count COUNT -id ID -vds VDS ?-vsb VSB?
+#     scaled CELL INSTANCES TYPE -of INSTANCE -count COUNT -id ID -vds VDS ?-vsb VSB?
+#     scaled CELL INSTANCES TYPE -of {CELL INSTANCE} -count COUNT -id ID -vds VDS ?-vsb VSB?
+# Its W is rounded to the 5 nm drawing grid, not to the 0.05 um grain of a
+# sized device, so that a ratio of copies holds exactly.
 
 source [file join [file dirname [file normalize [info script]]] lut.tcl]
 
@@ -21,6 +24,7 @@ namespace eval gmid {
     variable sizeScript [file normalize [info script]]
     variable loaded
     variable grain 0.05
+    variable drawingGrid 0.005
     variable minimumWidth 0.15
     variable longFolder long
 
@@ -317,12 +321,12 @@ proc gmid::size_device {lut gmid id l vds vsb} {
 }
 
 # Read a scaled device at its own current
-# Its W is the base device's rounded W times the count, and its vgs is the
-# one at which the tables give its current density.
+# Its W is the base device's rounded W times the count, on the drawing grid,
+# and its vgs is the one at which the tables give its current density.
 proc gmid::size_scaled {lut base count id l vds vsb} {
-    variable grain
+    variable drawingGrid
     variable drainStep
-    set width [expr {double([format %.4f [expr {round([dict get $base w] * $count / $grain) * $grain}]])}]
+    set width [expr {double([format %.4f [expr {round([dict get $base w] * $count / $drawingGrid) * $drawingGrid}]])}]
     if {$width <= 0} {
         error "[dict get $base w] um times $count rounds to no width"
     }

@@ -18,6 +18,9 @@ PWELL_BLOCK = (46, 21)
 
 TIE_REACH = 20.0
 
+# How far past each wide-line rule the margin is searched (um)
+MARGIN_SEARCH = 1.0
+
 # Wide-line rules: name, metal, layer, width above, run above, space (um)
 WIDE_RULES = [
     ("M1.e", "Metal1", (8, 0), 0.30, 1.0, 0.22),
@@ -123,7 +126,8 @@ def latchup(layout, cell, activ):
 
 
 def wide_space(metal, exclude, width, run, space):
-    """One wide-line rule on one metal, in half database units: (violations, smallest space)."""
+    """One wide-line rule on one metal, in half database units: (violations, smallest failing
+    space, least rule distance at which a run would fail)."""
     wide = ((metal - exclude).sized(-width).sized(width) & metal).merged()
     sides = wide.edges() & metal.edges()
 
@@ -150,6 +154,7 @@ def wide_space(metal, exclude, width, run, space):
 
     markers = db.Region()
     smallest = None
+    critical = None
     for number, found in pieces.items():
         edge, along, outward, offset = frames[number]
 
@@ -162,6 +167,33 @@ def wide_space(metal, exclude, width, run, space):
                 ts.append(dx * along[0] + dy * along[1])
                 depths.append(dx * outward[0] + dy * outward[1])
             spans.append([min(ts), max(ts), min(depths)])
+
+        # Find the least depth at which the pieces nearer than it join into a run
+        # longer than the rule's, which is where this side would start to fail.
+        # Slabs of the pieces keep their extent along the side at every depth.
+        slabs = []
+        for slab in db.Region(found).decompose_trapezoids_to_region().each():
+            ts, depths = [], []
+            for point in slab.each_point_hull():
+                dx, dy = point.x - edge.p1.x, point.y - edge.p1.y
+                ts.append(dx * along[0] + dy * along[1])
+                depths.append(dx * outward[0] + dy * outward[1])
+            slabs.append((min(ts), max(ts), min(depths)))
+        nearer = []
+        for start, end, depth in sorted(slabs, key=lambda slab: slab[2]):
+            nearer.append((start, end))
+            nearer.sort()
+            reach_start, reach_end = nearer[0]
+            longest = reach_end - reach_start
+            for piece_start, piece_end in nearer[1:]:
+                if piece_start <= reach_end + 1e-6:
+                    reach_end = max(reach_end, piece_end)
+                else:
+                    reach_start, reach_end = piece_start, piece_end
+                longest = max(longest, reach_end - reach_start)
+            if longest > run:
+                critical = depth if critical is None else min(critical, depth)
+                break
 
         # Join spans that touch, because a jogged neighbour is still one run
         spans.sort()
@@ -183,11 +215,12 @@ def wide_space(metal, exclude, width, run, space):
             tail = edge.p1 + db.Vector(round(along[0] * end), round(along[1] * end))
             gap = db.Region(db.Polygon([head, tail, tail + offset, head + offset])) - db.Region(found)
             markers += gap.interacting(db.Edges([db.Edge(head, tail)]))
-    return markers.merged().count(), smallest
+    return markers.merged().count(), smallest, critical
 
 
 def wide_spacing(layout, cell):
-    """Every wide-line rule: {rule name: (violations, smallest space in um or None, metal present)}."""
+    """Every wide-line rule: {rule name: (violations, smallest failing space in um or None, metal
+    present, least failing rule distance within the search in um or None)}."""
     # Work in half database units, so that half of any width is a whole number
     double = db.ICplxTrans(2.0, 0, False, 0, 0)
     units = 2 / layout.dbu
@@ -198,12 +231,18 @@ def wide_spacing(layout, cell):
     for name, metal_name, spec, width, run, space in WIDE_RULES:
         metal = flat_region(layout, cell, spec)
         if metal.is_empty():
-            results[name] = (0, None, False)
+            results[name] = (0, None, False, None)
             continue
         exclude = inductors if metal_name == "TopMetal2" else db.Region()
-        count, smallest = wide_space(metal.transformed(double), exclude, round(width * units / 2),
-                                     round(run * units), round(space * units))
-        results[name] = (count, None if smallest is None else smallest / units, True)
+        metal = metal.transformed(double)
+        count, smallest, _ = wide_space(metal, exclude, round(width * units / 2),
+                                        round(run * units), round(space * units))
+
+        # Search again past the rule for the least space at which a run would fail
+        _, _, nearest = wide_space(metal, exclude, round(width * units / 2),
+                                   round(run * units), round((space + MARGIN_SEARCH) * units))
+        results[name] = (count, None if smallest is None else smallest / units, True,
+                         None if nearest is None else nearest / units)
     return results
 
 
@@ -226,28 +265,42 @@ def measure_cell(path, layout, cell):
     wide = wide_spacing(layout, cell)
 
     # Print one row a rule
-    print("  rule     count     worst     limit  figure (um)")
-    print(f"  {'LU.b':<7}{failing:>6}{figure(farthest):>10}{TIE_REACH:>10.3f}"
+    print("  rule     count     worst     limit   nearest  figure (um)")
+    print(f"  {'LU.b':<7}{failing:>6}{figure(farthest):>10}{TIE_REACH:>10.3f}{'-':>10}"
           "  largest distance from an N+ point outside NWell to a substrate tie")
+    margin = None
     for name, metal_name, spec, width, run, space in WIDE_RULES:
-        count, smallest, present = wide[name]
+        count, smallest, present, nearest = wide[name]
         about = (f"smallest space beside a {metal_name} line wider than {width:g} over a run above {run:g}"
                  if present else f"no {metal_name} in this cell")
-        print(f"  {name:<7}{count:>6}{figure(smallest):>10}{space:>10.3f}  {about}")
-    return failing, sum(count for count, _, _ in wide.values())
+        print(f"  {name:<7}{count:>6}{figure(smallest):>10}{space:>10.3f}{figure(nearest):>10}  {about}")
+        if nearest is not None:
+            margin = nearest - space if margin is None else min(margin, nearest - space)
+    return failing, sum(count for count, *_ in wide.values()), farthest, margin
 
 
 def measure_file(path):
     print(f"rules: reading {path}", flush=True)
     layout = read_layout(path)
     latchup_total = wide_total = 0
+    farthest = margin = None
     for cell in layout.top_cells():
         print(f"rules: top cell {cell.name}", flush=True)
-        failing, wide = measure_cell(path, layout, cell)
+        failing, wide, cell_farthest, cell_margin = measure_cell(path, layout, cell)
         latchup_total += failing
         wide_total += wide
+        farthest = larger(farthest, cell_farthest)
+        margin = smaller(margin, cell_margin)
         sys.stdout.flush()
-    return latchup_total, wide_total
+    return latchup_total, wide_total, farthest, margin
+
+
+def larger(first, second):
+    return second if first is None else first if second is None else max(first, second)
+
+
+def smaller(first, second):
+    return second if first is None else first if second is None else min(first, second)
 
 
 def main(paths):
@@ -255,22 +308,36 @@ def main(paths):
         print("usage: rules.py LAYOUT.gds ...", file=sys.stderr)
         return 2
     latchup_total = wide_total = 0
+    farthest = margin = None
     failed = []
     for path in paths:
         try:
-            failing, wide = measure_file(path)
+            failing, wide, file_farthest, file_margin = measure_file(path)
         except CheckError as error:
             print(f"rules: {error}", file=sys.stderr, flush=True)
             failed.append(path)
             continue
         latchup_total += failing
         wide_total += wide
+        farthest = larger(farthest, file_farthest)
+        margin = smaller(margin, file_margin)
 
-    # Give no totals at all when a file could not be measured
+    # Give no figures at all when a file could not be measured
     if failed:
         print(f"rules: {len(failed)} of {len(paths)} files could not be measured, so no totals",
               file=sys.stderr)
         return 1
+
+    # A layout with no N+ outside NWell has no tie distance, and one whose wide
+    # lines have no neighbour within the search has a margin of at least the search
+    if farthest is not None:
+        print(f"rules_tie_max_um = {figure(farthest)}")
+    else:
+        print("rules: no N+ area outside NWell, so no tie distance")
+    if margin is None:
+        print(f"rules: no neighbour within {MARGIN_SEARCH:g} um past a wide-line rule")
+        margin = MARGIN_SEARCH
+    print(f"rules_space_margin_um = {margin:.3f}")
     print(f"rules_lu_b = {latchup_total}")
     print(f"rules_wide_space = {wide_total}")
     return 0

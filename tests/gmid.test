@@ -276,6 +276,38 @@ test step-4 {the report names the drain step and the table set} -body {
         [regexp {^c\s+M1\s+nmos\s.*\s8\.00\s+long$} [lindex $lines end]]
 } -result {1 1}
 
+# scaled copies
+
+test scaled-1 {a scaled copy takes the base W times the count on the 5 nm grid, and its L} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 21 -id 4u -l 2u -vds 0.3\nscaled c M2 nmos -of M1 -count 0.25 -id 1u -vds 0.3" inline]
+    set result [gmid::size_devices $devices $paired {}]
+    set base [dict get $result c M1 w]
+    set copy [dict get $result c M2]
+    list [near [dict get $copy w] [expr {round($base * 0.25 / 0.005) * 0.005}] 1e-9] \
+        [dict get $copy l] [dict get $copy tables]
+} -result {1 2.0 long}
+
+test scaled-2 {a copy is read at its own density: the tables give its id/W at its vgs} -body {
+    set devices [gmid::design_script "device c M1 nmos -gmid 21 -id 4u -l 2u -vds 0.3\nscaled c M2 nmos -of M1 -count 2 -id 3u -vds 0.3" inline]
+    set copy [dict get [gmid::size_devices $devices $paired {}] c M2]
+    set density [gmid::lookup $long id/w 2 0 [dict get $copy vgs] 0.3]
+    list [near $density [expr {3e-6 / [dict get $copy w]}] 1e-9] [near [dict get $copy idw] $density 1e-9]
+} -result {1 1}
+
+test scaled-3 {a copy in another cell names the cell and the instance} -body {
+    set devices [gmid::design_script "device a M1 nmos -gmid 21 -id 4u -l 2u -vds 0.3\nscaled b M9 nmos -of {a M1} -count 0.5 -id 2u -vds 0.3" inline]
+    set result [gmid::size_devices $devices $paired {}]
+    near [dict get $result b M9 w] [expr {[dict get $result a M1 w] * 0.5}] 1e-9
+} -result 1
+
+test scaled-4 {a copy of a device not sized earlier is an error} -body {
+    gmid::design_script "scaled c M2 nmos -of M1 -count 2 -id 8u -vds 0.3" inline
+} -returnCodes error -result {inline:1: c M2: -of names no device sized earlier (c M1)}
+
+test scaled-5 {a copy of the other type is an error} -body {
+    gmid::design_script "device c M1 nmos -gmid 21 -id 4u -l 2u -vds 0.3\nscaled c M2 pmos -of M1 -count 2 -id 8u -vds 0.3" inline
+} -returnCodes error -result {inline:2: c M2: c M1 is nmos, not pmos}
+
 # summary
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

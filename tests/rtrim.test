@@ -25,16 +25,16 @@ test rtrim-committed {the committed schematic is what its script writes} -setup 
 test rtrim-segments {the netlist holds R0, 31 units, two dummies and five switches} -body {
     set text [slurp [file join $root build xschem krevo_rtrim.spice]]
     list [regexp -all -line {^XRB\d+ } $text] [regexp -all -line {^XRU\d_\d+ } $text] \
-        [regexp -all -line {^XRD\d vss vss } $text] [regexp -all -line {^XMS\d } $text]
-} -result {8 31 2 5}
+        [regexp -all -line {^XRD\d vdd vdd } $text] [regexp -all -line {^XMS\d } $text]
+} -result {83 31 2 5}
 
 test rtrim-switches {each switch shorts its own segment} -body {
     set text [slurp [file join $root build xschem krevo_rtrim.spice]]
     lmap bit {4 3 2 1 0} {
-        regexp -line "^XMS$bit (\\S+) trim$bit (\\S+) vss " $text -> drain source
+        regexp -line "^XMS$bit (\\S+) g$bit (\\S+) vdd " $text -> drain source
         list $drain $source
     }
-} -result {{s4 s3} {s3 s2} {s2 s1} {s1 s0} {s0 rb}}
+} -result {{s3 vdd} {s2 s3} {s1 s2} {s0 s1} {sb s0}}
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

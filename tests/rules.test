@@ -54,10 +54,18 @@ proc totals {output} {
     list $latchup $wide
 }
 
+# Read one printed figure
+proc printed {name output} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return "no $name"
+    }
+    return $value
+}
+
 # Tell whether a run failed and withheld its totals
 proc refused {args} {
     lassign [measure {*}$args] code output
-    list [expr {$code != 0}] [regexp {rules_lu_b|rules_wide_space} $output]
+    list [expr {$code != 0}] [regexp {rules_lu_b|rules_wide_space|rules_tie_max_um|rules_space_margin_um} $output]
 }
 
 # LU.b
@@ -69,6 +77,16 @@ test lu-near {N+ 15 um from a tie passes, its far side 16 um away} -body {
 test lu-far {N+ 25 um from a tie fails once} -body {
     rule LU.b lu_far
 } -result {1 26.000}
+
+test lu-19 {N+ whose far side is 19 um from a tie passes} -body {
+    lassign [measure lu_19] code output
+    list $code [rule LU.b lu_19] [printed rules_tie_max_um $output]
+} -result {0 {0 19.000} 19.000}
+
+test lu-21 {N+ whose far side is 21 um from a tie fails} -body {
+    lassign [measure lu_21] code output
+    list $code [rule LU.b lu_21] [printed rules_tie_max_um $output]
+} -result {0 {1 21.000} 21.000}
 
 test lu-nwell {N+ inside NWell needs no substrate tie} -body {
     rule LU.b lu_nwell
@@ -91,6 +109,21 @@ test m1-close {0.4 um Metal1 at 0.21 um over 2 um fails} -body {
 test m1-clear {0.4 um Metal1 at 0.23 um passes} -body {
     rule M1.e m1_clear
 } -result {0 -}
+
+test margin-clear {a neighbour 0.23 um beside a wide Metal1 line leaves a 0.01 um margin} -body {
+    printed rules_space_margin_um [lindex [measure m1_clear] 1]
+} -result 0.010
+
+test margin-close {a neighbour 0.21 um beside a wide Metal1 line leaves a -0.01 um margin} -body {
+    printed rules_space_margin_um [lindex [measure m1_close] 1]
+} -result -0.010
+
+test margin-files {the margin and the tie distance are the worst over files, in either order} -body {
+    set first [lindex [measure m1_clear m1_close lu_19 lu_21] 1]
+    set second [lindex [measure lu_21 lu_19 m1_close m1_clear] 1]
+    list [printed rules_space_margin_um $first] [printed rules_tie_max_um $first] \
+        [printed rules_space_margin_um $second] [printed rules_tie_max_um $second]
+} -result {-0.010 21.000 -0.010 21.000}
 
 test m1-short {a 0.8 um run is too short for the wide rule} -body {
     rule M1.e m1_short

@@ -32,6 +32,8 @@ CASES = {
     # LU.b
     "lu_near": TIE + STRIP + [n_plus(17)],
     "lu_far": TIE + STRIP + [n_plus(27)],
+    "lu_19": TIE + STRIP + [n_plus(20)],
+    "lu_21": TIE + STRIP + [n_plus(22)],
     "lu_nwell": TIE + STRIP + [n_plus(47), (NWELL, (45, 0, 50, 4))],
     "lu_untied": STRIP + [n_plus(27)],
 

@@ -1,50 +1,58 @@
 # Krevo
 
-Krevo is a trimmed bias hard macro for a low-power 2.4 GHz transceiver on IHP SG13G2. It delivers four 10 uA sinks and two 10 uA sources to the LNA, mixer, VCO buffer and baseband, and it wakes from power-down to within 1% in well under 1.5 us, so the radio can sleep between packets. Every analog device is sg13_lv MOS or rsil on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The devices are sized by gm/Id from lookup tables that a Tcl script builds from ngspice sweeps of the kit's typical models.
+Krevo is a trimmed bias hard macro for a low-power 2.4 GHz transceiver on IHP SG13G2. It delivers four 10 uA sinks and two 10 uA sources to the LNA, mixer, VCO buffer and baseband, and it wakes from power-down to within 1% in well under 1.5 us, so the radio can sleep between packets. Every analog device is sg13_lv MOS or rsil on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The devices are sized by gm/Id from lookup tables that a Tcl script builds from ngspice sweeps of the kit's typical models, with a long-channel set for L from 1 to 16 um.
 
-The current is set by a constant-gm core whose resistor is a five-bit trimmed rsil array. A wide-swing cascode generator turns the core current into four gate voltages, and a cascoded bank copies it to the outputs and to a replica, itest, that the trim procedure measures. This release is the first cut on transistors. The macro is not drawn yet, so every figure below is from the schematic, and the wake-up and matching rows, which the specification holds on the extracted layout, stand on the schematic until then.
+The current is set by a constant-gm core with a degenerated PMOS pair (K = 16) over a long NMOS mirror, whose resistor is a five-bit trimmed rsil array at vdd with PMOS shorting switches. A wide-swing cascode generator copies the core current from the degenerated branch into four gate voltages, and a cascoded bank copies it to the outputs and to a replica, itest, that the trim procedure measures. Each block is drawn in its own Magic script, and a top script places and wires them into the macro, which is extracted and signed off as a whole.
 
 ## Block diagram
 
 ```
-  trim4..trim0 (vddd)                 pd_n, test_en (vddd) -> input stages -> pd, pd_b, ten
+  trim4..trim0 (vddd)                pd_n, test_en (vddd) -> krevo_inputs -> pd, pd_b, ten, ten_b
         |                                                        |
-  +-----+--------------+      +-------------------+  vbn vcn  +--+---------------------+
-  | krevo_rtrim        |      | krevo_casgen      |---------->| krevo_bank             |--> isink0..3
-  | rsil array, 5 NMOS |      | copies of the core|  vbp vcp  | 4 cascoded sinks       |--> isource0, isource1
-  | switches, foot     |      | current, vbn diode|---------->| 2 cascoded sources     |--> itest
-  +-----+--------------+      | at 4x, vcn, vbp,  |           | replica, gate clamps   |
-        | rs                  | vcp (vcp from vng)|           +------------------------+
-  +-----+--------------+ vpg  +---------^---------+
-  | krevo_core         |----------------+ vng
-  | M1 1x, M2 4x,      |
-  | PMOS 1:1 mirror    |<--- kick until the core conducts --- krevo_startup
-  +--------------------+
+  +-----+---------------+     +--------------------+ vbn vcn  +--+---------------------+
+  | krevo_rtrim         |     | krevo_casgen       |--------->| krevo_bank             |--> isink0..3
+  | rsil array at vdd,  |     | vng copy into vpd, |  vbp vcp | 4 cascoded sinks       |--> isource0, isource1
+  | 5 PMOS switches,    |     | vbn diode at 4x,   |--------->| 2 cascoded sources     |--> itest
+  | 5 level shifters    |     | vcn, vcp           |          | replica, gate clamps   |
+  +-----+---------------+     +----^---------^-----+          +------------------------+
+        | rs                   vpg |         | vng
+  +-----+---------------+          |         |
+  | krevo_core          |----------+---------+
+  | MP1 1x : MP2 16x    |
+  | 8.7/16 um NMOS      |<--- inj, kick until the core conducts --- krevo_startup
+  | mirror              |
+  +---------------------+
 ```
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads, made by `signoff run signoff/krevo.toml` (which `make test` calls). Where that run reports only the worst corner of a row, and for the matching rows at slow and fast, which it runs at tt alone, the figures come from `signoff sim signoff/krevo.toml BENCH --corner CORNER` on the same decks and seeds. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Mismatch rows use the fixed seeds that signoff supplies. Rows that are not met are listed in signoff/pending with their best figure.
+Two runs on 2026-12-25 give the figures below, with the same decks and the fixed seeds that signoff supplies. The extracted column is from `signoff run signoff/krevo.toml` (which `make test` calls), where every leaf and the top are Magic extractions of the drawn layout with their wiring capacitance. The schematic column is from `signoff sim signoff/krevo.toml BENCH ... --schematic` on the xschem netlists, which carry no wire loads once a block is drawn. Each figure is the worst over the corners that the row names, with that corner in parentheses. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). doc/datasheet.rst splits the extracted figures by corner.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Untrimmed error at code 16 (function_tt) | 5% at tt | 2.52% | | | met |
-| Untrimmed error at code 16 (function) | 30% | 2.52% | 22.98% | 26.10% | met |
-| Wake-up to 1% (wakeup) | 1.5 us | 360 ns | 380 ns | 339 ns | met on the schematic |
-| Wake-up stretch | 0.5 us | 360 ns | 380 ns | 339 ns | met on the schematic |
-| Core current after a 1 us ramp, 10 samples | at least 5 uA | 9.82 uA | 7.79 uA | 12.60 uA | met |
-| Core current after a 1 ms ramp, 10 samples | at least 5 uA | 9.82 uA | 7.79 uA | 12.60 uA | met |
-| Injector current once released, 10 samples | 100 nA | 0.57 nA | 0.001 nA | 25.9 nA | met |
-| Core loop gain peak (loop) | 0.8 | 0.494 | 0.510 | 0.489 | met |
-| Trimmed error, 30 samples at tt, nominal at slow and fast (trim) | 3% at tt | 1.71% | 0.03% (code 31) | 0.46% (code 1) | met |
-| Trimmed error over supply and temperature (accuracy) | 12% | 5.97% | 6.04% | 5.16% | met |
-| Output movement over 1.08 to 1.32 V (supply) | 3% | 8.27% | 10.23% | 6.91% | not met |
-| Sink matching sigma, 30 samples | 1% | 0.44% | 0.59% | 0.34% | met on the schematic |
-| Source matching sigma, 30 samples | 1% | 0.53% | 0.66% | 0.44% | met on the schematic |
-| Enabled supply current (power_on) | 190 uA at tt | 118.0 uA | | | met |
-| Power-down supply current (power_down) | 0.5 uA at fast | | | 0.153 uA | met |
+| Row | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| Untrimmed error at code 16 (function_tt) | 5% at tt | 0.32% | 0.32% | met |
+| Untrimmed error at code 16 (function) | 30% | 17.61% (fast) | 17.61% (fast) | met |
+| Wake-up to 1%, codes 0, 31 and 16 (wakeup) | 1.5 us | 715 ns (slow) | 880 ns (slow) | met |
+| Wake-up stretch goal | 0.5 us | 715 ns (slow) | 880 ns (slow) | not met (stretch) |
+| Core current after a 1 us or 1 ms ramp, code 0, 10 samples | at least 5 uA | 7.64 uA (slow) | 7.62 uA (slow) | met |
+| Injector current once released, 10 samples | 100 nA | 14.8 nA (fast) | 16.0 nA (fast) | met |
+| Lowest output after a ramp, 10 samples | at least 5 uA | 6.84 uA (slow) | 6.85 uA (slow) | met |
+| Core loop gain peak (loop) | 0.8 | 0.376 (tt), 0.369 (fast); slow not measured, see below | 0.388 (slow) | met |
+| Trimmed error, 30 samples (trim) | 3% at tt | 1.57% | 1.71% | met |
+| Trimmed error at the process corners, 10 samples each (trim_process) | 3% | 1.56% (fast) | 1.90% (slow) | met |
+| Trimmed error over supply and temperature (accuracy) | 12% | 5.08% (fast) | 5.09% (fast) | met |
+| Output movement over 1.08 to 1.32 V, codes 16 and 31 (supply) | 3% | 2.50% (slow) | 2.50% (slow) | met |
+| Sink matching sigma, 30 samples | 1% (stretch 0.5%) | 0.44% | 0.42% | met, stretch met |
+| Source matching sigma, 30 samples | 1% (stretch 0.5%) | 0.55% | 0.41% | met; stretch met on the extracted layout only |
+| Every output alive at wake-up (wakeup_alive) | 30% | 17.61% (fast) | 17.61% (fast) | met |
+| Enabled supply current (power_on) | 190 uA at tt | 119.4 uA | 119.4 uA | met |
+| Power-down supply current (power_down) | 0.5 uA at fast | 0.171 uA | 0.167 uA | met |
+| MSB trim switch against one unit (trim_switch) | 0.1 | 0.072 (slow) | 0.072 (slow) | met |
+| Macro area, bounding box | reported | | 111,014 um2 | reported |
 
-The supply row is missed because the core's M2 pair sees the whole supply step on its drain, and this kit's lv NMOS has a relative output conductance near 0.3 per volt at 4 um in weak inversion, which long channels alone do not cure. doc/failures.rst gives the attempts. The real-number model, the controller and its flow, and the layout are not built yet and stand in signoff/pending.
+The top's own configuration, `signoff run signoff/krevo_bias.toml`, checks DRC and LVS on every leaf and the top, judges the wake-up again on the extracted macro (879 ns at slow) and runs the project's rule measure: the largest distance from an N+ area to a substrate tie is 8.74 um against 20 um, and the smallest margin beside a wide metal line is 0.005 um with no violation. Every leaf's own configuration ends SIGNOFF PASS with its one row on the extracted leaf.
+
+The wiring capacitance of the drawn macro adds about 165 ns to the wake-up, which stays within 1.5 us but misses the 0.5 us stretch goal. The two columns differ most in the source matching. The extracted netlist holds every finger as a device with its own mismatch draw, where the schematic holds one multi-finger device, and this release has not worked out which of the two the kit's mismatch model reads as intended, so the sources' stretch goal counts as met on the extracted layout only. On the schematic at slow, the loop bench's operating point was not found with the KLU solver that the configurations use, so the bench now runs on the default solver. A scratch rerun of that deck with the default solver gave 0.388. The model, the controller and its flow are not built yet and stand in signoff/pending with their two planted faults. The crossing runs in doc/crossings.rst hold every row at every crossing that the specification's ranges allow.
 
 ## Pins
 
@@ -65,7 +73,15 @@ With the tools below on PATH and the kit under PDK_ROOT (default /opt/pdk), thes
     make          # netlists, gm/Id tables, and the bias bench at typical
     make test     # unit tests, then signoff run on each configuration, then the pending list
 
-`make sizing` prints the gm/Id sizing report, and `make plots` redraws the datasheet plots in doc/.
+`make layout` draws every leaf and the top into build/layout, `make sizing` prints the gm/Id sizing report, `make crossings` runs the crossing benches that doc/crossings.rst reports, and `make plots` redraws the datasheet plots and the layout picture in doc/. GDS, extraction output and waveforms stay in build/ and are never committed.
+
+## Layout
+
+Each leaf has its own Magic script in layout/, which places the kit's devices and draws its wires. layout/draw.tcl holds the drawing procedures that the leaves share. The core's PMOS pair is one common-centroid array (MP1 at the centre, sixteen MP2 units around it, dummies at every island end), and its NMOS mirror is interdigitated with dummies at both ends. The bank's sinks, replica and vbn diode share one common-centroid row, and the sources and vbp diode another. The rsil units lie side by side in one orientation with a dummy at each end inside a ring of substrate ties. The top script, layout/krevo_bias.tcl, stacks the leaves with a routing channel between each two and takes every pin on Metal2 and Metal3 to a column on the left, where the macro's pins are labelled at the top edge.
+
+![Krevo layout](doc/layout.png)
+
+The project's own rule measure (layout/rules.py, run through layout/rules.tcl) checks two of the kit's rules on every drawn GDS: LU.b (every N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing. It prints the largest tie distance, the smallest spacing margin and the counts of violations, which the top's configuration judges.
 
 ## Tools
 
@@ -74,9 +90,11 @@ With the tools below on PATH and the kit under PDK_ROOT (default /opt/pdk), thes
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failure is on the pending list) |
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3 | the leaf and top layouts, run from layout/*.tcl |
+| Python with the klayout module ($PYTHON_EXE) | the rule measure, the rule test cases and the layout picture |
 | tclsh 8.6 with tcltest | sizing, trim procedure, command benches and unit tests |
 | GNU make | the build |
-| IHP SG13G2 PDK | models, xschem symbols and standard-cell netlists |
+| IHP SG13G2 PDK | models, xschem symbols, Magic technology and standard-cell netlists |
 | gnuplot | datasheet plots only |
 
-The datasheet is doc/datasheet.rst, the review table doc/design_review.rst, and the notes on failed design attempts doc/failures.rst.
+The datasheet is doc/datasheet.rst, the review table doc/design_review.rst, the notes on failed design attempts doc/failures.rst, and the crossing runs doc/crossings.rst.
