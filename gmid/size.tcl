@@ -52,28 +52,45 @@ proc gmid::spice_value {text} {
     return [expr {double("${mantissa}e$exponent")}]
 }
 
-# Collect one device call of a design file
-proc gmid::DesignDevice {args} {
-    variable designDevices
-    set usage "device CELL INSTANCES nmos|pmos -gmid GMID -id ID -l L -vds VDS ?-vsb VSB?"
-    if {[llength $args] < 3 || [llength $args] % 2 == 0} {
+# Read the cell, instances, type and options of a design call
+proc gmid::DesignHead {usage allowed arguments} {
+    if {[llength $arguments] < 3 || [llength $arguments] % 2 == 0} {
         error "wrong arguments, expected \"$usage\""
     }
-    lassign $args cell instances type
+    lassign $arguments cell instances type
     if {$cell eq "" || [catch {llength $instances}] || [llength $instances] == 0} {
         error "a device needs a cell and at least one instance"
     }
     if {$type ni {nmos pmos}} {
         error "type \"$type\" must be nmos or pmos"
     }
-
     set options [dict create -vsb 0]
-    foreach {option value} [lrange $args 3 end] {
-        if {$option ni {-gmid -id -l -vds -vsb}} {
+    foreach {option value} [lrange $arguments 3 end] {
+        if {$option ni $allowed} {
             error "unknown option \"$option\", expected \"$usage\""
         }
         dict set options $option $value
     }
+    return [list $cell $instances $type $options]
+}
+
+# Refuse an instance that an earlier call of the design sized
+proc gmid::CheckListed {cell instances} {
+    variable designDevices
+    foreach instance $instances {
+        foreach earlier $designDevices {
+            if {[dict get $earlier cell] eq $cell && $instance in [dict get $earlier instances]} {
+                error "$cell $instance is listed twice"
+            }
+        }
+    }
+}
+
+# Collect one device call of a design file
+proc gmid::DesignDevice {args} {
+    variable designDevices
+    set usage "device CELL INSTANCES nmos|pmos -gmid GMID -id ID -l L -vds VDS ?-vsb VSB?"
+    lassign [DesignHead $usage {-gmid -id -l -vds -vsb} $args] cell instances type options
     set record [dict create cell $cell type $type]
     foreach option {-gmid -id -l -vds -vsb} key {gmid id l vds vsb} {
         if {![dict exists $options $option]} {
@@ -101,13 +118,7 @@ proc gmid::DesignDevice {args} {
         error "$cell $instances: -l [dict get $options -l] is longer than 1 mm, a suffix such as 4u is missing"
     }
 
-    foreach instance $instances {
-        foreach earlier $designDevices {
-            if {[dict get $earlier cell] eq $cell && $instance in [dict get $earlier instances]} {
-                error "$cell $instance is listed twice"
-            }
-        }
-    }
+    CheckListed $cell $instances
     if {[llength [lsort -unique $instances]] != [llength $instances]} {
         error "$cell: an instance is listed twice in \"$instances\""
     }
@@ -120,23 +131,7 @@ proc gmid::DesignDevice {args} {
 proc gmid::DesignScaled {args} {
     variable designDevices
     set usage "scaled CELL INSTANCES nmos|pmos -of INSTANCE -count COUNT -id ID -vds VDS ?-vsb VSB?"
-    if {[llength $args] < 3 || [llength $args] % 2 == 0} {
-        error "wrong arguments, expected \"$usage\""
-    }
-    lassign $args cell instances type
-    if {$cell eq "" || [catch {llength $instances}] || [llength $instances] == 0} {
-        error "a device needs a cell and at least one instance"
-    }
-    if {$type ni {nmos pmos}} {
-        error "type \"$type\" must be nmos or pmos"
-    }
-    set options [dict create -vsb 0]
-    foreach {option value} [lrange $args 3 end] {
-        if {$option ni {-of -count -id -vds -vsb}} {
-            error "unknown option \"$option\", expected \"$usage\""
-        }
-        dict set options $option $value
-    }
+    lassign [DesignHead $usage {-of -count -id -vds -vsb} $args] cell instances type options
     foreach option {-of -count -id -vds} {
         if {![dict exists $options $option]} {
             error "$cell $instances: option $option is missing"
@@ -182,13 +177,7 @@ proc gmid::DesignScaled {args} {
             error "$cell $instances: $key is a magnitude and must not be negative"
         }
     }
-    foreach instance $instances {
-        foreach earlier $designDevices {
-            if {[dict get $earlier cell] eq $cell && $instance in [dict get $earlier instances]} {
-                error "$cell $instance is listed twice"
-            }
-        }
-    }
+    CheckListed $cell $instances
     dict set record instances $instances
     lappend designDevices $record
     return

@@ -1,5 +1,9 @@
 # Island and block drawing procedures for the Krevo leaves
 
+# Contact pad of a narrow device, and its space to the gate (Gat.d)
+set pad_size 0.30
+set pad_gap 0.07
+
 # Read the terminals of each kit MOS in a netlist, by instance name
 proc device_nets {netlist} {
     set channel [open $netlist r]
@@ -27,17 +31,98 @@ proc finger_width {device} {
     return [snap $width]
 }
 
+# Draw one gate with its contact pad, as the fingers procedure does
+proc gate_with_pad {out gx length far} {
+    set centre [expr {$gx + $length / 2.0}]
+    if {$length >= 0.3} {
+        set half [expr {$length >= 2.3 ? 1.0 : $length / 2.0 - 0.12}]
+        paint_box poly $gx $far [expr {$gx + $length}] [{*}$out 0.65]
+        paint_box pc [expr {$centre - $half + 0.05}] [{*}$out 0.42] [expr {$centre + $half - 0.05}] [{*}$out 0.58]
+        m1_box [expr {$centre - $half}] [{*}$out $::pad_near] [expr {$centre + $half}] [{*}$out $::pad_far]
+    } else {
+        paint_box poly $gx $far [expr {$gx + $length}] [{*}$out 0.27]
+        paint_box poly [expr {$centre - 0.15}] [{*}$out 0.27] [expr {$centre + 0.15}] [{*}$out 0.65]
+        paint_box pc [expr {$centre - 0.08}] [{*}$out 0.42] [expr {$centre + 0.08}] [{*}$out 0.58]
+        m1_box [expr {$centre - 0.13}] [{*}$out 0.33] [expr {$centre + 0.13}] [{*}$out 0.78]
+    }
+    return $centre
+}
+
+# Draw a row of narrow gates on one diffusion, with a square contact pad on
+# each region that stands 0.07 um off the gates (Gat.d) and grows away from
+# the gate side. Takes the arguments of fingers, with every gate on its bus.
+proc narrow_fingers {kind side edge x0 length width gates ends} {
+    global strip_width gate_via pad_size pad_gap
+    set count [llength $gates]
+    if {[llength $ends] != $count + 1} {
+        error "narrow_fingers: $count gates need [expr {$count + 1}] region ends, got [llength $ends]"
+    }
+    if {$kind eq "n"} {
+        lassign {ndiff ndc} diffusion contact
+    } else {
+        lassign {pdiff pdc} diffusion contact
+    }
+    set sign [expr {$side eq "down" ? -1 : 1}]
+    set out [list apply {{edge sign distance} {expr {$edge + $sign * $distance}}} $edge $sign]
+    if {$side eq "down"} {
+        lassign [list $edge [expr {$edge + $width}]] low high
+        lassign [list $edge [expr {$edge + $pad_size}]] pad_low pad_high
+    } else {
+        lassign [list [expr {$edge - $width}] $edge] low high
+        lassign [list [expr {$edge - $pad_size}] $edge] pad_low pad_high
+    }
+
+    set sd [expr {$pad_size + 2 * $pad_gap}]
+    set pitch [expr {$length + $sd}]
+    set right [expr {$x0 + $count * $pitch + $sd}]
+    paint_box $diffusion [expr {$x0 + $pad_gap}] $low [expr {$right - $pad_gap}] $high
+
+    # Gates, capped 0.18 um past the narrow diffusion
+    set far [expr {$side eq "down" ? $high + 0.18 : $low - 0.18}]
+    set centres {}
+    foreach k [range 0 $count] {
+        lappend centres [gate_with_pad $out [expr {$x0 + $sd + $k * $pitch}] $length $far]
+    }
+
+    # Contact pads, each strip run out to its end
+    set regions {}
+    foreach end $ends k [range 0 [expr {$count + 1}]] {
+        set centre [expr {$x0 + $k * $pitch + $sd / 2.0}]
+        lappend regions $centre
+        set half [expr {$pad_size / 2.0}]
+        paint_box $diffusion [expr {$centre - $half}] $pad_low [expr {$centre + $half}] $pad_high
+        paint_box $contact [expr {$centre - 0.08}] [expr {$pad_low + 0.07}] [expr {$centre + 0.08}] [expr {$pad_high - 0.07}]
+        set bottom [expr {min($pad_low + 0.02, $end)}]
+        set upper [expr {max($pad_high - 0.02, $end)}]
+        m1_box [expr {$centre - $strip_width / 2.0}] $bottom [expr {$centre + $strip_width / 2.0}] $upper
+    }
+
+    return [dict create regions $regions gates $centres bus [snap [{*}$out $gate_via]] \
+        left $x0 right $right low $pad_low high $pad_high]
+}
+
 # One device on its own diffusion, its strips alternating source and drain
 proc island_of {device} {
-    global sizes nets
+    global sizes nets sd_length pad_size pad_gap
     set net [dict get $nets $device]
     set count [dict get $sizes $device ng]
+    set width [finger_width $device]
     set strips {}
     foreach k [range 0 [expr {$count + 1}]] {
         lappend strips [dict get $net [expr {$k % 2 ? "drain" : "source"}]]
     }
+
+    # A finger too narrow for a contact gets a contact pad on each region,
+    # which makes the regions longer and the diffusion taller
+    if {$width < $pad_size} {
+        set sd [expr {$pad_size + 2 * $pad_gap}]
+        set height $pad_size
+    } else {
+        set sd $sd_length
+        set height $width
+    }
     return [dict create kind [dict get $net kind] l [dict get $sizes $device l] \
-        w [finger_width $device] strips $strips gate [dict get $net gate] \
+        w $width sd $sd height $height strips $strips gate [dict get $net gate] \
         gates [lrepeat $count [dict get $net gate]] devices [list $device]]
 }
 
@@ -78,18 +163,19 @@ proc island_pairs {order} {
 # for its gate jumper that keeps Via2 off every Via1 of the gate net
 proc island_shape {island x0} {
     global sd_length
+    set sd [expr {[dict exists $island sd] ? [dict get $island sd] : $sd_length}]
     set l [dict get $island l]
-    set pitch [expr {$l + $sd_length}]
+    set pitch [expr {$l + $sd}]
     set count [llength [dict get $island gates]]
     set strips {}
     foreach k [range 0 [expr {$count + 1}]] {
-        lappend strips [snap [expr {$x0 + $k * $pitch + $sd_length / 2.0}]]
+        lappend strips [snap [expr {$x0 + $k * $pitch + $sd / 2.0}]]
     }
     set gates {}
     set live {}
     set gate_net [dict get $island gate]
     foreach k [range 0 $count] net [dict get $island gates] {
-        set x [snap [expr {$x0 + $sd_length + $k * $pitch + $l / 2.0}]]
+        set x [snap [expr {$x0 + $sd + $k * $pitch + $l / 2.0}]]
         lappend gates $x
         if {$net eq $gate_net} {
             lappend live $x
@@ -124,7 +210,7 @@ proc island_shape {island x0} {
     if {$jump eq ""} {
         error "island_shape: no place for the gate jumper of [dict get $island devices]"
     }
-    return [dict create left $x0 right [snap [expr {$x0 + $count * $pitch + $sd_length}]] \
+    return [dict create left $x0 right [snap [expr {$x0 + $count * $pitch + $sd}]] \
         strips $strips gates $gates live $live jump $jump]
 }
 
@@ -238,7 +324,8 @@ proc draw_block {groups pins {pin_edge top} {x0 0} {y0 0}} {
     set tallest [dict create n 0 p 0]
     foreach item $placed {
         lassign $item kind island
-        dict set tallest $kind [expr {max([dict get $tallest $kind], [dict get $island w])}]
+        set height [expr {[dict exists $island height] ? [dict get $island height] : [dict get $island w]}]
+        dict set tallest $kind [expr {max([dict get $tallest $kind], $height)}]
     }
     set y(vss) [list $y0 [expr {$y0 + 0.8}]]
     set y(first_n) [expr {$y0 + 1.4}]
@@ -274,7 +361,11 @@ proc draw_block {groups pins {pin_edge top} {x0 0} {y0 0}} {
             }
         }
         set count [llength [dict get $island gates]]
-        set row [fingers $kind $side $edge [dict get $shape left] [dict get $island l] [dict get $island w] \
+        set draw fingers
+        if {[dict exists $island height] && [dict get $island height] > [dict get $island w]} {
+            set draw narrow_fingers
+        }
+        set row [$draw $kind $side $edge [dict get $shape left] [dict get $island l] [dict get $island w] \
             [lrepeat $count bus] $ends]
         foreach net [dict get $island strips] sx [dict get $row regions] {
             if {$net ne $rail} {
@@ -374,4 +465,34 @@ proc islands_split {device parts} {
         error "islands_split: $parts draws $count fingers and $total um of $device"
     }
     return $found
+}
+
+# Check that the groups draw every device of the netlist. A device split over
+# islands appears more than once, so split cells pass split 1.
+proc check_drawn {groups nets {split 0}} {
+    set drawn {}
+    foreach group $groups {
+        foreach island [concat [dict get $group n] [dict get $group p]] {
+            lappend drawn {*}[dict get $island devices]
+        }
+    }
+    set found [expr {$split ? [lsort -unique $drawn] : [lsort $drawn]}]
+    if {$found ne [lsort [dict keys $nets]]} {
+        error "layout: the groups draw $found, the netlist holds [lsort [dict keys $nets]]"
+    }
+}
+
+# Label a block's supplies on their rails, write its GDS and leave Magic
+proc finish_block {cell block} {
+    set left [dict get $block left]
+    set right [dict get $block right]
+    pin vss m1 $left [lindex [dict get $block vss] 0] $right [lindex [dict get $block vss] 1]
+    pin vdd m1 [expr {$left + 0.3}] [lindex [dict get $block vdd] 0] [expr {$right - 0.3}] [lindex [dict get $block vdd] 1]
+
+    set width [expr {$right - $left}]
+    set height [expr {[dict get $block top] - [dict get $block bottom]}]
+    puts "layout: $cell is [format %.2f $width] um by [format %.2f $height] um, [format %.0f [expr {$width * $height}]] um2"
+    gds write $cell.gds
+    puts "layout: wrote [file normalize $cell.gds]"
+    quit -noprompt
 }

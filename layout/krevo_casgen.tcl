@@ -27,28 +27,10 @@ set groups [list \
         n [list [island_of MNPF] [island_of MNV] [island_of MK1] [island_of MK2]] risers {vcp vcn pd pd_b}]]
 
 # Check that every device is drawn
-set drawn {}
-foreach group $groups {
-    foreach island [concat [dict get $group n] [dict get $group p]] {
-        lappend drawn {*}[dict get $island devices]
-    }
-}
-if {[lsort -unique $drawn] ne [lsort [dict keys $nets]]} {
-    error "layout: the groups draw [lsort -unique $drawn], the netlist holds [lsort [dict keys $nets]]"
-}
+check_drawn $groups $nets 1
 
 puts "layout: drawing $cell"
 load $cell
 set block [draw_block $groups {vpg vng vbn vcn vbp vcp pd pd_b}]
 
-# Label the supplies on their rails
-pin vss m1 [dict get $block left] [lindex [dict get $block vss] 0] [dict get $block right] [lindex [dict get $block vss] 1]
-pin vdd m1 [expr {[dict get $block left] + 0.3}] [lindex [dict get $block vdd] 0] [expr {[dict get $block right] - 0.3}] [lindex [dict get $block vdd] 1]
-
-# Write the GDS
-set width [expr {[dict get $block right] - [dict get $block left]}]
-set height [expr {[dict get $block top] - [dict get $block bottom]}]
-puts "layout: $cell is [format %.2f $width] um by [format %.2f $height] um, [format %.0f [expr {$width * $height}]] um2"
-gds write $cell.gds
-puts "layout: wrote [file normalize $cell.gds]"
-quit -noprompt
+finish_block $cell $block
