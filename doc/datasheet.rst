@@ -47,7 +47,7 @@ The digital pins come from the radio's vddd domain, which can sit up to 0.24 V b
 Wake-up sequence
 ----------------
 
-Hold pd_n low for power-down. Every bias gate is clamped, the trim switches open, the vcp pull is opened at its foot, and the supply current falls to 0.167 uA at ff, 1.32 V and 85 C. When pd_n rises, the start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value 825 ns after the pd_n edge at typical, 880 ns at slow and 719 ns at fast, the worst of codes 0, 16 and 31 each time. The wake time scales with the core current, so code 0 is the slowest. At typical and code 16 the outputs overshoot by about 3.5% near 430 ns (schematic, ``make plots``). Dropping pd_n at any point returns the macro to power-down, including within 80 ns of a release.
+Hold pd_n low for power-down. Every bias gate is clamped, the trim switches open, the vcp pull is opened at its foot, and the supply current falls to 0.167 uA at ff, 1.32 V and 85 C (extracted layout, ``signoff run signoff/krevo.toml``, 2026-12-25). When pd_n rises, the start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value 825 ns after the pd_n edge at typical, 880 ns at slow and 719 ns at fast, the worst of codes 0, 16 and 31 each time (extracted layout, same run). The wake time scales with the core current, so code 0 is the slowest. At typical and code 16 the outputs overshoot by about 3.5% near 430 ns (schematic, ``make plots``). Dropping pd_n at any point returns the macro to power-down, including within 80 ns of a release.
 
 .. image:: wakeup.png
 
@@ -172,7 +172,7 @@ The plots come from ``make plots`` (doc/plots.tcl), which runs ngspice on the sc
 Layout
 ------
 
-The macro is 482.7 um by 230.0 um (111,014 um2, bounding box). The leaves are stacked, the output bank at the bottom and the input stages at the top, with a routing channel between each two, and every pin leaves on a column at the left edge, where the macro's pins are labelled at the top. The leaves take 31,700 um2 together, and the floorplan has not been compacted yet.
+The macro is 482.7 um by 230.0 um (111,014 um2, bounding box). The areas below and the rule figures come from ``signoff run signoff/krevo_bias.toml`` on 2026-12-25, on the drawn layout. The leaves are stacked, the output bank at the bottom and the input stages at the top, with a routing channel between each two, and every pin leaves on a column at the left edge, where the macro's pins are labelled at the top. The leaves take 31,700 um2 together, and the floorplan has not been compacted yet.
 
 .. image:: layout.png
 

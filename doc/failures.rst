@@ -69,7 +69,14 @@ The first run of ``signoff run signoff/krevo.toml`` on the extracted macro took 
 
 While the startup bench's 1 ms ramp ran at a 5 us maximum step, one slow sample stopped with "timestep too small" at 0.40 ms in the kit buffer that drives pd_n, at about 0.43 V of supply. The ramp is back at a 1 us step. With the planted start-up fault, the same sample then stopped at 0.38 ms, so the faulted copy gave no value and the fault was not caught. A scratch rerun of that sample passed with reltol 1e-4, with a 0.5 us step, and with KLU, which the configurations now use.
 
+Finger widths off the drawing grid
+----------------------------------
+
+To give every copy on vng one finger width, MN3 and MN4 first went to 8 fingers of 8.7 um, which is 1.0875 um a finger. The casgen layout stopped with "fingers of 1.0875 um, off the 5 nm grid" (``make layout``). They now have 6 fingers of 1.45 um, and MNK 3 of the same width. The size script also rounded a scaled copy to the 0.05 um grain of a sized device, so a quarter of 8.7 um came out as 2.15 um, a 1.1% ratio error (tests/sizing.test). Scaled copies now keep the exact multiple on the 5 nm grid.
+
+MP1's 32 fingers of 63.4 um were off the grid as well (1.98125 um). The core layout uses 10 fingers of 6.34 um for MP1 and 160 for MP2, the finger width of the generator's MPB.
+
 Bench slips
 -----------
 
-ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU.
+ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic.
