@@ -16,9 +16,11 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 # xschem wants a .xschem folder in HOME, so it gets one of its own under build/.
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists layout tables sizing bias test unit signoff plots crossings clean
+CONTROLLER := build/ctrl/krevo_ctrl.vvp
 
-all: netlists tables bias
+.PHONY: all netlists layout tables sizing bias test unit signoff plots crossings model-params clean
+
+all: netlists tables $(CONTROLLER) bias
 
 netlists: $(NETLISTS)
 
@@ -30,6 +32,16 @@ build/xschem/%.spice: design/%.sch design/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
 layout: $(LAYOUTS) build/layout/krevo_bias.gds
+
+# The controller compiled for ngspice's d_cosim, which the wakeup bench runs.
+# Icarus reports an error whenever ngspice takes back a rejected step by more
+# than one tick of the design's time precision. The bench never steps more
+# than 10 ns, so the controller, which has no delays of its own, is compiled
+# with a 10 ns precision.
+$(CONTROLLER): rtl/krevo_ctrl.sv
+	@mkdir -p build/ctrl
+	echo "+timescale+10ns/10ns" > build/ctrl/timescale.cmd
+	iverilog -g2012 -Wno-timescale -c build/ctrl/timescale.cmd -o $@ $<
 
 # The top places the leaves' layouts as they are drawn
 build/layout/krevo_bias.gds: $(LAYOUTS) $(NETLISTS) netlist/krevo_bias.spice
@@ -69,10 +81,11 @@ unit: netlists tables
 	tclsh tests/sizing.test
 	tclsh tests/rtrim.test
 	tclsh tests/rules.test
+	tclsh tests/model.test
 
 # The macro's configuration runs beside the others, which run one at a time
 # on two cores, and each log is printed once its run is over
-signoff: netlists layout
+signoff: netlists layout $(CONTROLLER)
 	@mkdir -p build/signoff-logs
 	@rm -f build/signoff-logs/*.log
 	@status=0; \
@@ -91,13 +104,28 @@ signoff: netlists layout
 	cat signoff/pending; \
 	exit $$status
 
+# The model's parameter files for the logic bench, fitted by the model bench
+# at each corner on the extracted macro and committed in model/
+MODEL_CORNERS := tt slow fast
+model-params: netlists layout
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/krevo.toml model --corner $$corner --out build/model-params/$$corner \
+	        > build/model-params.$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(MODEL_CORNERS); do \
+	    file=build/model-params/$$corner/spec/model/$$corner/krevo_bias.par; \
+	    test -s $$file || { echo "no parameters at $$corner, see build/model-params.$$corner.log"; exit 1; }; \
+	    cp $$file model/krevo_bias_$$corner.par; \
+	    echo "model/krevo_bias_$$corner.par from $$file"; \
+	done
+
 # Bench runs at the specification's crossings, outside CI
 crossings: netlists layout
 	tclsh crossings/run.tcl
 
 # Datasheet plots, committed as doc/*.png, and the macro's layout
 PYTHON_EXE ?= python3
-plots: netlists layout
+plots: netlists layout $(CONTROLLER)
 	tclsh doc/plots.tcl
 	$(PYTHON_EXE) doc/layout_plot.py build/layout/krevo_bias.gds doc/layout.png 900
 

@@ -5,6 +5,7 @@ namespace eval krevo::run {
     variable outputs {isink0 isink1 isink2 isink3 isource0 isource1}
     variable session {}
     variable sentinel krevo_run_done
+    variable testbench krevo_tb
 }
 
 # Read "name = number" lines from an ngspice log
@@ -62,6 +63,20 @@ proc krevo::run::check_temperature {text temperature} {
     }
 }
 
+# Return the include line of the project's own top level
+# A drawn top comes in the signoff netlist, so the project's own top level
+# is read only where that netlist has none.
+proc krevo::run::top_include {} {
+    variable root
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set cells [read $channel]
+    close $channel
+    if {[regexp -nocase -line {^\s*\.subckt\s+krevo_bias\s} $cells]} {
+        return {}
+    }
+    return ".include $root/netlist/krevo_bias.spice"
+}
+
 # Write the deck of a session
 # Code, supplies and test enable are parameters, so that one ngspice process
 # can run every reading of a sample and keep its mismatch draw. Each reading
@@ -69,17 +84,9 @@ proc krevo::run::check_temperature {text temperature} {
 # leaves the running state as the only solution.
 proc krevo::run::deck {file} {
     variable root
+    variable testbench
 
-    # A drawn top comes in the signoff netlist, so the project's own top
-    # level is read only where that netlist has none.
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    set cells [read $channel]
-    close $channel
-    set top {}
-    if {![regexp -nocase -line {^\s*\.subckt\s+krevo_bias\s} $cells]} {
-        set top ".include $root/netlist/krevo_bias.spice"
-    }
-
+    set top [top_include]
     set channel [open $file w]
     puts $channel "Krevo command-bench session
 .include $::env(SIGNOFF_HEADER)
@@ -102,7 +109,7 @@ Vt2 t2 0 {bit2*digital}
 Vt1 t1 0 {bit1*digital}
 Vt0 t0 0 {bit0*digital}
 Vten ten_in 0 {testen*digital}
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in $testbench
 .end"
     close $channel
 }
@@ -171,6 +178,7 @@ proc krevo::run::stop {} {
 proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperature 27}} {
     variable session
     variable outputs
+    variable testbench
     if {$session eq {}} {
         start
     }
@@ -191,6 +199,12 @@ proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperatu
             command "let ${name}_ua = i(v.xtb.xfix.v$name)*1e6"
         }
         lappend names ${name}_ua
+    }
+
+    # Read the core current in the array pin where the leaves are split
+    if {$testbench eq "krevo_tb_split"} {
+        command "let core_ua = -i(v.xtb.xdut.vcore)*1e6"
+        lappend names core_ua
     }
     return [figures [command "print [join $names]"] $names]
 }

@@ -1,72 +1,111 @@
-Krevo wake-up from power-down
+Krevo wake-up from power-down, pd_n from the controller
 .include $ROOT/netlist/krevo_bias.spice
 .include $ROOT/bench/krevo_tb.spice
 * Gear at the default reltol: 1e-4 moved the settle time by under 2 ns at
 * tt and took seven times as long on the extracted macro
 .option method=gear
 
-.param code=16
-.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit0={code-2*floor(code/2)}
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* settled power-down, then pd_n released at 0.5 us with a 200 ps edge
-Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
-Vt4 t4 0 {bit4*vddd}
-Vt3 t3 0 {bit3*vddd}
-Vt2 t2 0 {bit2*vddd}
-Vt1 t1 0 {bit1*vddd}
-Vt0 t0 0 {bit0*vddd}
-Vten ten_in 0 0
+* Controller inputs at vddd levels with 200 ps edges. The controller's
+* simulation runs once for each ngspice process and can't be reset, so one
+* transient holds three wake-ups, each in its own 6 us window. The request
+* rises at 0.6 us into the window and falls again at 5.6 us. The first
+* window starts from the power-down operating point and the others from
+* 1 us of power-down after an enabled state.
+Vrst rst_n 0 pwl(0 0 100n 0 100.2n {vddd})
+Vwake wake 0 pulse(0 {vddd} 600n 0.2n 0.2n 5u 6u)
+
+* Code 16 from reset, then 0, then 31. Each code is loaded near the end of
+* the window before its own, once that window's final values are read and
+* while the macro is still enabled. A code loaded in power-down slowed the
+* transient at tt to a crawl, likely at the level shifters' shared foot,
+* which floats there.
+Vload load 0 pwl(0 0 5.52u 0 5.5202u {vddd} 5.56u {vddd} 5.5602u 0
++ 11.52u 0 11.5202u {vddd} 11.56u {vddd} 11.5602u 0)
+Vv4 v4 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+Vv3 v3 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+Vv2 v2 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+Vv1 v1 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+Vv0 v0 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+Vmode mode 0 0
+
+* 32 MHz reference as a digital oscillator. An analog clock's 200 ps edges
+* made the transient take four times as long, and the controller reads its
+* clock only in the digital domain.
+Vrate rate 0 1
+Aclock rate d_clk reference
+.model reference d_osc(cntl_array=[0 1] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0)
+
+* Controller in Icarus, bridged at half of vddd
+Aread [rst_n wake load v4 v3 v2 v1 v0 mode]
++ [d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode] read_bridge
+Actrl [d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode]
++ [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten] controller
+Adrive [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten]
++ [pdn_in ready t4 t3 t2 t1 t0 ten_in] drive_bridge
+.model read_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/krevo_ctrl.vvp"]
+.model drive_bridge dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=0.2n t_fall=0.2n)
 
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) v(xtb.pd_n) v(ready) v(vddd)
+* 10 ns maximum step, read on a 1 ns grid so that the 1% crossing is
+* interpolated rather than taken at the last simulated point
+tran 1n 18u 0 10n
+linearize
+let half = v(vddd)[0]/2
 let settle = 0
-let release = 0.5001e-6
+let margin = 1e9
 
 * The wake time scales with the core current, so the lowest and highest
 * codes are run beside the middle one.
-foreach trimcode 0 31 16
-  alterparam code=$trimcode
-  reset
-  save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
-  + i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-  * 10 ns maximum step, read on a 1 ns grid so that the 1% crossing is
-  * interpolated rather than taken at the last simulated point
-  tran 1n 5u 0 10n
-  linearize
+foreach window 2 1 0
+  let start = $window*6e-6
+  let stop = start + 5.5e-6
+  let inside = (time ge start)*(time le stop)
 
-  * final values 4.49 us after release, several wake times on
-  meas tran final0 find i(v.xtb.xfix.visink0) at=4.99u
-  meas tran final1 find i(v.xtb.xfix.visink1) at=4.99u
-  meas tran final2 find i(v.xtb.xfix.visink2) at=4.99u
-  meas tran final3 find i(v.xtb.xfix.visink3) at=4.99u
-  meas tran final4 find i(v.xtb.xfix.visource0) at=4.99u
-  meas tran final5 find i(v.xtb.xfix.visource1) at=4.99u
+  * pd_n at the macro's pin and ready from the controller
+  meas tran release when v(xtb.pd_n)=$&half rise=1 td=$&start
+  meas tran readytime when v(ready)=$&half rise=1 td=$&start
 
-  * last time outside 1% of the final value, for each output
-  let late0 = vecmax((abs(i(v.xtb.xfix.visink0)/final0 - 1) gt 0.01)*time)
-  let late1 = vecmax((abs(i(v.xtb.xfix.visink1)/final1 - 1) gt 0.01)*time)
-  let late2 = vecmax((abs(i(v.xtb.xfix.visink2)/final2 - 1) gt 0.01)*time)
-  let late3 = vecmax((abs(i(v.xtb.xfix.visink3)/final3 - 1) gt 0.01)*time)
-  let late4 = vecmax((abs(i(v.xtb.xfix.visource0)/final4 - 1) gt 0.01)*time)
-  let late5 = vecmax((abs(i(v.xtb.xfix.visource1)/final5 - 1) gt 0.01)*time)
+  * final values 4.9 us after release, several wake times on
+  meas tran final0 find i(v.xtb.xfix.visink0) at=$&stop
+  meas tran final1 find i(v.xtb.xfix.visink1) at=$&stop
+  meas tran final2 find i(v.xtb.xfix.visink2) at=$&stop
+  meas tran final3 find i(v.xtb.xfix.visink3) at=$&stop
+  meas tran final4 find i(v.xtb.xfix.visource0) at=$&stop
+  meas tran final5 find i(v.xtb.xfix.visource1) at=$&stop
+
+  * last time in the window outside 1% of the final value, for each output
+  let late0 = vecmax((abs(i(v.xtb.xfix.visink0)/final0 - 1) gt 0.01)*inside*time)
+  let late1 = vecmax((abs(i(v.xtb.xfix.visink1)/final1 - 1) gt 0.01)*inside*time)
+  let late2 = vecmax((abs(i(v.xtb.xfix.visink2)/final2 - 1) gt 0.01)*inside*time)
+  let late3 = vecmax((abs(i(v.xtb.xfix.visink3)/final3 - 1) gt 0.01)*inside*time)
+  let late4 = vecmax((abs(i(v.xtb.xfix.visource0)/final4 - 1) gt 0.01)*inside*time)
+  let late5 = vecmax((abs(i(v.xtb.xfix.visource1)/final5 - 1) gt 0.01)*inside*time)
   compose late values ($&late0) ($&late1) ($&late2) ($&late3) ($&late4) ($&late5)
   let code_settle_ns = (vecmax(late) - release)*1e9
-  echo code $trimcode
-  print code_settle_ns
+  let code_margin_ns = (readytime - vecmax(late))*1e9
+  echo window $window
+  print code_settle_ns code_margin_ns
   if code_settle_ns > settle
     let settle = code_settle_ns
   end
+  if code_margin_ns < margin
+    let margin = code_margin_ns
+  end
 end
 let settle_ns = settle
-print settle_ns
+let ready_margin_ns = margin
+print settle_ns ready_margin_ns
 
-* A dead output would settle at once, so at code 16, the last run, its final
-* value is held to 10 uA as well.
+* A dead output would settle at once, so at code 16, the first window and
+* the last one read, its final value is held to 10 uA as well.
 compose finals values ($&final0) ($&final1) ($&final2) ($&final3) ($&final4) ($&final5)
 let final_error_pct = vecmax(abs(abs(finals)*1e6 - 10)*10)
 print final_error_pct

@@ -17,8 +17,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A controller clocked on the analog rail draws about 16 uA in power-down at ff, 1.32 V, 85 C, against 0.5 uA.
      - blocking
      - The controller runs on vddd. pd_n is active low at vddd level, its input stage on vdd draws nothing with pd_n low, and the trim bits drive only NMOS switch gates.
-     - powerdown at fast, pd_n from a kit buffer on vddd at 1.08 V: 0.167 uA. The controller's clock current from the flow is not built yet.
-     - yes (flow part open)
+     - powerdown at fast, pd_n from a kit buffer on vddd at 1.08 V: 0.167 uA. The controller's clock current on vddd in power-down, from report_power on the routed controller: 38.8 uA at the fast Liberty corner and 31.1 uA at the slow one, an upper bound, given in the datasheet apart from the vdd rows.
+     - yes
    * - DR2
      - A truncating search ends up to 1 LSB low, and per-device Pelgrom terms at 50 um2 put a 30-sample set outside 3%.
      - blocking
@@ -47,8 +47,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A controller that keeps its count through an aborted wake raises ready 250 ns after the second release.
      - major
      - Power-down clears the count and ready.
-     - logic_bench, with the request withdrawn at counts 1, 40 and 47 and after ready. Not built yet.
-     - open
+     - logic_bench, with the request withdrawn at counts 1, 40 and 47 and after ready, ready checked at exactly 48 edges after pd_n and never high while pd_n is low, with each corner's model: 0 failures. The planted fault that keeps the count gives 138 failures over the three corners (``tclsh bench/logic.tcl`` on a patched copy) and is caught in the signoff run (controller_count_kept). ready_after_settle on the extracted macro with the controller in the loop: ready rises at least 620.2 ns after the last output settles (slow).
+     - yes
    * - DR7
      - Tcl's expr compares strings, so a missing or garbled reading steers the search without an error.
      - minor

@@ -80,3 +80,12 @@ Bench slips
 -----------
 
 ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic.
+
+The controller in the wake-up bench
+-----------------------------------
+
+The wakeup bench first ran each code after ``alterparam`` and ``reset``, as before, with the controller in Icarus through d_cosim. ngspice printed "This VVP simulation has already run and can not be reused" and the controller's ports came up empty, so no run gave a value (``signoff sim signoff/krevo.toml wakeup --corner tt --schematic``). Icarus runs once for each ngspice process, so the bench now holds the three wake-ups of codes 0, 31 and 16 in one 18 us transient, each in a window of its own. With a 32 MHz analog clock of 200 ps edges that transient took over 8 minutes at slow on the extracted macro, against 71 s for the three runs before. The reference is now a digital oscillator, which the controller reads in the digital domain alone, and the same run takes 84 s (877.5 ns at slow).
+
+In the top's own configuration the same deck then stopped at slow with "time reversal in Icarus Shim VPI" (``signoff run signoff/krevo_bias.toml``). ngspice had taken back a rejected step by 2 to 5 ns after Icarus had already advanced, and the shim reports any step back longer than one tick of the design's time precision, 1 ps then. The controller has no delays of its own, and the transient never steps more than 10 ns, so the controller now carries no timescale and is compiled for d_cosim with a 10 ns precision. The run at slow then gave 878.5 ns with no such message.
+
+The first windows loaded codes 0 and 31 in power-down. At tt on the extracted macro, ngspice's step fell below 1 ps once trim4 fell, and the transient ran for over 9 minutes before it was stopped (``signoff sim signoff/krevo.toml wakeup --corner tt``). A scratch copy of that deck without the load ran the same 0.5 us in 10 s. The level shifters' shared foot floats in power-down, which is the likely cause. The bench now starts at the reset code 16 and loads each next code while the macro is still enabled, after the window's final values are read, and the run at tt takes under 2 minutes (819.5 ns).

@@ -107,21 +107,47 @@ set ylabel 'isink0 (uA)'
 set title 'Supply dependence at code 16, typical'
 plot '$work/current_supply_-40.dat' using 1:2 with lines lw 2 title '-40 C', '$work/current_supply_27.dat' using 1:2 with lines lw 2 title '27 C', '$work/current_supply_85.dat' using 1:2 with lines lw 2 title '85 C'"
 
-# Wake-up after a settled power-down
+# Wake-up sequence with the controller, after a settled power-down
+# The controller runs in Icarus through d_cosim, built as for the wakeup
+# bench, and the wake request rises at 1 us.
 simulate wakeup "Vsup vsup 0 1.2
-[string map {{Vpdn pdn_in 0 1.2} {Vpdn pdn_in 0 pwl(0 0 2u 0 2.0002u 1.2)}} $drive]
+Vddd vddd 0 1.2
+Vrst rst_n 0 pwl(0 0 100n 0 100.2n 1.2)
+Vwake wake 0 pwl(0 0 1u 0 1.0002u 1.2)
+Vlow low 0 0
+Vrate rate 0 1
+Aclock rate d_clk reference
+.model reference d_osc(cntl_array=\[0 1\] freq_array=\[32e6 32e6\] duty_cycle=0.5 init_phase=0)
+Aread \[rst_n wake low low low low low low low\] \[d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode\] read_bridge
+Actrl \[d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode\] \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten\] controller
+Adrive \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten\] \[pdn_in ready t4 t3 t2 t1 t0 ten_in\] drive_bridge
+.model read_bridge adc_bridge(in_low=0.6 in_high=0.6)
+.model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/ctrl/krevo_ctrl.vvp\"\]
+.model drive_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=0.2n t_fall=0.2n)
 Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
-save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0)
-tran 1n 3.5u
-wrdata $work/wakeup.dat ((time-2u)*1e9) (-i(v.xtb.xfix.visink0)*1e6) (i(v.xtb.xfix.visource0)*1e6)
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0) v(wake) v(xtb.pd_n) v(ready)
+tran 1n 3.5u 0 10n
+wrdata $work/wakeup.dat ((time-1u)*1e9) (-i(v.xtb.xfix.visink0)*1e6) (i(v.xtb.xfix.visource0)*1e6) v(wake) v(xtb.pd_n) v(ready)
 .endc
 .end" wakeup.dat
-plot wakeup "set xlabel 'time after pd_n rises (ns)'
+plot wakeup "set terminal pngcairo size 640,520 font 'sans,10'
+set output '[file join $root doc wakeup.png]'
+set termoption noenhanced
+set multiplot layout 2,1 title 'Wake-up at code 16, 1.2 V, 27 C, typical, schematic'
+set lmargin 10
+set xrange \[-100:2200\]
+set yrange \[-0.2:4.4\]
+set ytics ('wake_req' 0.6, 'pd_n' 2.1, 'ready' 3.6)
+set format x ''
+plot '$work/wakeup.dat' using 2:8 with lines lw 2 title '', '' using 2:(\$10+1.5) with lines lw 2 title '', '' using 2:(\$12+3) with lines lw 2 title ''
+set xlabel 'time after the wake request (ns)'
+set format x '%g'
 set ylabel 'output current (uA)'
-set title 'Wake-up at code 16, 1.2 V, 27 C, typical'
-set xrange \[-100:1500\]
-plot '$work/wakeup.dat' using 2:4 with lines lw 2 title 'isink0', '' using 2:6 with lines lw 2 title 'isource0'"
+set autoscale y
+set ytics auto
+plot '$work/wakeup.dat' using 2:4 with lines lw 2 title 'isink0', '' using 2:6 with lines lw 2 title 'isource0'
+unset multiplot"
 
 # itest against trim code
 set trimBody "Vsup vsup 0 1.2

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# Krevo model bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root trim trim.tcl]
+source [file join $root bench krevo_run.tcl]
+source [file join $root model model.tcl]
+
+set work $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set outputs {isink0 isink1 isink2 isink3 isource0 isource1}
+
+# Points the fit never reads: both supply and temperature off their fit
+# values, and for the code check, codes with several bits set
+set check_points {{1.14 0} {1.14 60} {1.26 0} {1.26 60}}
+set code_points {{7 1.14 60} {13 1.26 0} {22 1.14 0} {31 1.26 60}}
+
+# Run the wake-up of the whole macro at code 16 and return the settle time
+# The top is simulated as one cell, with its wiring, since the split leaves
+# would miss the wiring capacitance that the wake time depends on.
+proc wake_time {} {
+    global root work
+    set top [krevo::run::top_include]
+    set deck [file join $work wake.sp]
+    set channel [open $deck w]
+    puts $channel "Krevo model wake time
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+$top
+.include $root/bench/krevo_tb.spice
+.option method=gear
+Vsup vsup 0 {vdd}
+Vddd vddd 0 {vddd}
+Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+Vt4 t4 0 {vddd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vten ten_in 0 0
+Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
+tran 1n 5u 0 10n
+linearize
+let late = 0
+foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+  let current = i(v.xtb.xfix.\$pin)
+  let final = current\[length(current) - 11\]
+  let last = vecmax((abs(current/final - 1) gt 0.01)*time)
+  if last > late
+    let late = last
+  end
+end
+let wake_ns = (late - 0.5001e-6)*1e9
+print wake_ns
+.endc
+.end"
+    close $channel
+    puts "model: wake-up transient at code 16"
+    if {[catch {exec ngspice -b $deck > [file join $work wake.log] 2>@1} message]} {
+        error "the wake-up transient failed: $message"
+    }
+    set channel [open [file join $work wake.log]]
+    set text [read $channel]
+    close $channel
+    set failure [krevo::run::failure $text]
+    if {$failure ne {}} {
+        error "the wake-up transient failed: $failure"
+    }
+    return [dict get [krevo::run::figures $text wake_ns] wake_ns]
+}
+
+# Compare the model with the transistors at a list of points
+# Each point is the model's code, the transistors' code, vdd and temperature.
+proc compare {file label points} {
+    global work outputs
+    set worst -1.0
+    set readings [krevo::model::run $file [lmap point $points {lreplace $point 1 1}] $work $label]
+    foreach reading $readings point $points {
+        lassign $point model_code code supply temperature
+        set result [krevo::run::simulate $code 0 $supply 1.2 $temperature]
+        set transistors [dict create]
+        foreach name $outputs {
+            dict set transistors $name [dict get $result ${name}_ua]
+        }
+        lassign [krevo::model::worst_difference $reading $transistors $outputs] difference name
+        puts [format "model: %s, code %2d (model %2d) %.2f V %3.0f C, worst %s %.4f uA against %.4f uA, %.3f %%" \
+            $label $code $model_code $supply $temperature $name [dict get $reading $name] \
+            [dict get $transistors $name] $difference]
+        if {$difference > $worst} {
+            set worst $difference
+        }
+    }
+    return $worst
+}
+
+try {
+    # Read the fit points on transistors
+    # The leaves are wired by the testbench, with an ammeter in the array pin
+    # for the core current. The extraction holds capacitance only, so the
+    # operating points equal those of the drawn top.
+    set krevo::run::testbench krevo_tb_split
+    set table {}
+    foreach point [krevo::model::fit_points] {
+        lassign $point code supply temperature
+        set result [krevo::run::simulate $code 1 $supply 1.2 $temperature]
+        set entry [dict create core_ua [dict get $result core_ua] itest [dict get $result itest_ua]]
+        foreach name $outputs {
+            dict set entry $name [dict get $result ${name}_ua]
+        }
+        dict set table [krevo::model::key $code $supply $temperature] $entry
+        puts [format "model: fit point code %2d %.2f V %4.0f C core %.4f uA itest %.4f uA" \
+            $code $supply $temperature [dict get $entry core_ua] [dict get $entry itest]]
+    }
+
+    # Fit and write the parameters
+    set parameters [krevo::model::fit $table [wake_time]]
+    set file [file join $work krevo_bias.par]
+    krevo::model::write_parameters $file $parameters \
+        "Krevo model parameters at the $corner corner, fitted by bench/model.tcl\non the transistors of the macro, \"make model-params\" copies them into model/"
+    dict for {name value} $parameters {
+        puts [format "model: %-16s %.6g" $name $value]
+    }
+
+    # Trim the transistors through itest
+    set trim [krevo::run::trim transistors]
+    set transistor_code [dict get $trim code]
+
+    # Trim the model through its own itest, with the same search
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [list $code 1.2 27]
+    }
+    set model_itest {}
+    foreach reading [krevo::model::run $file $codes $work trim] point $codes {
+        dict set model_itest [lindex $point 0] [dict get $reading itest]
+    }
+    set search [krevo::trim::search {apply {{code} {
+        upvar #0 model_itest table
+        set reading [dict get $table $code]
+        puts [format "model: code %2d itest %.4f uA" $code $reading]
+        return $reading
+    }}}]
+    set model_code [dict get $search code]
+    puts "model: transistors trim to code $transistor_code, the model to code $model_code"
+
+    # Compare the trimmed outputs where the fit has no point, then the
+    # untrimmed outputs at codes that it has no point at
+    set worst [compare $file trimmed [lmap point $check_points {list $model_code $transistor_code {*}$point}]]
+    set code_worst [compare $file codes [lmap point $code_points {list [lindex $point 0] {*}$point}]]
+    krevo::run::stop
+
+    puts "transistor_code = $transistor_code"
+    puts "model_code = $model_code"
+    puts [format "wake_ns = %.2f" [dict get $parameters wake_ns]]
+    puts [format "trim_dnl_lsb = %.4f" [krevo::model::trim_dnl $parameters]]
+    puts [format "agree_pct = %.4f" $worst]
+    puts [format "code_agree_pct = %.4f" $code_worst]
+} on error {message} {
+    krevo::run::stop
+    puts stderr "model: $message"
+    exit 1
+}

@@ -1,0 +1,89 @@
+// Krevo bias controller
+
+module krevo_ctrl #(
+    parameter int WAKE_CYCLES = 48
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       wake_req,
+    input  logic       trim_load,
+    input  logic [4:0] trim_value,
+    input  logic       test_mode,
+    output logic       pd_n,
+    output logic       ready,
+    output logic [4:0] trim,
+    output logic       test_en
+);
+
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
+
+    logic [1:0]            reset_sync;
+    logic                  reset_n;
+    logic [1:0]            wake_sync;
+    logic                  awake;
+    logic [COUNT_BITS-1:0] count;
+
+    // Synchronise the reset release
+    // The reset asserts at once through the clear, and releases on the
+    // second clock edge after rst_n rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_sync <= 2'b00;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+        end
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Synchronise the wake request
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            wake_sync <= 2'b00;
+        end else begin
+            wake_sync <= {wake_sync[0], wake_req};
+        end
+    end
+
+    assign awake = wake_sync[1];
+
+    // Release power-down and count the wake-up
+    // A withdrawn request lowers pd_n, the count and ready on the same
+    // edge, so ready is never high while pd_n is low and a returning
+    // request counts all WAKE_CYCLES again.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            pd_n  <= 1'b0;
+            ready <= 1'b0;
+            count <= '0;
+        end else if (!awake) begin
+            pd_n  <= 1'b0;
+            ready <= 1'b0;
+            count <= '0;
+        end else begin
+            pd_n <= 1'b1;
+            if (pd_n && !ready) begin
+                if (count == COUNT_BITS'(WAKE_CYCLES - 1)) begin
+                    ready <= 1'b1;
+                end else begin
+                    count <= count + 1'b1;
+                end
+            end
+        end
+    end
+
+    // Hold the trim code and the test enable
+    // trim_load and test_mode come from registers in the same 32 MHz domain.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim    <= 5'd16;
+            test_en <= 1'b0;
+        end else begin
+            if (trim_load) begin
+                trim <= trim_value;
+            end
+            test_en <= test_mode;
+        end
+    end
+
+endmodule
