@@ -67,18 +67,6 @@ module krevo_ctrl_tb;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    function automatic string output_name(input int k);
-        case (k)
-            0: return "isink0";
-            1: return "isink1";
-            2: return "isink2";
-            3: return "isink3";
-            4: return "isource0";
-            5: return "isource1";
-            default: return "itest";
-        endcase
-    endfunction
-
     function automatic real output_value(input int k);
         case (k)
             0: return isink0;
@@ -212,13 +200,13 @@ module krevo_ctrl_tb;
             expect_on = k < OUTPUTS - 1 || test_en === 1'b1;
             if (expect_on)
                 check(final_value > 0.0,
-                      $sformatf("%s carries no current %0.0f ns after ready", output_name(k), SETTLE));
+                      $sformatf("%s carries no current %0.0f ns after ready", model.output_name(k), SETTLE));
             else
                 check(final_value == 0.0,
-                      $sformatf("%s carries %g A with test_en low", output_name(k), final_value));
+                      $sformatf("%s carries %g A with test_en low", model.output_name(k), final_value));
             check(at_ready[k] >= final_value - TOLERANCE * final_value
                   && at_ready[k] <= final_value + TOLERANCE * final_value,
-                  $sformatf("%s is %g A when ready rises, final %g A", output_name(k),
+                  $sformatf("%s is %g A when ready rises, final %g A", model.output_name(k),
                             at_ready[k], final_value));
         end
         if (failures == checked)
@@ -329,10 +317,10 @@ module krevo_ctrl_tb;
 
         // Order the currents by code
         for (int k = 0; k < OUTPUTS; k++) begin
-            $display("ctrl: %s %0.4f, %0.4f, %0.4f uA at codes 0, 16, 31", output_name(k),
+            $display("ctrl: %s %0.4f, %0.4f, %0.4f uA at codes 0, 16, 31", model.output_name(k),
                      1e6 * at_code0[k], 1e6 * at_code16[k], 1e6 * at_code31[k]);
             check(at_code31[k] > at_code16[k] && at_code16[k] > at_code0[k],
-                  $sformatf("%s does not rise with the trim code", output_name(k)));
+                  $sformatf("%s does not rise with the trim code", model.output_name(k)));
         end
 
         // Turn the test output off while awake

@@ -8,7 +8,7 @@ source [file join $root model model.tcl]
 
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
-set outputs {isink0 isink1 isink2 isink3 isource0 isource1}
+set outputs $krevo::run::outputs
 
 # Points the fit never reads: both supply and temperature off their fit
 # values, and for the code check, codes with several bits set

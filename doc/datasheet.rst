@@ -297,7 +297,7 @@ model/krevo_bias.sv is a SystemVerilog real-number model of the macro for the ra
 
 Here dV is vdd less 1.2 V and dT the temperature less 27 C. Each set bit shorts its segment and removes its share of the array's resistance at code 0, and the core current goes as the array's conductance. Every output is 0 while pd_n is low and steps to its value t_wake after pd_n rises. itest is on only while test_en is high.
 
-The model reads its parameters from a file of "name value" lines, given with ``+krevo_params=FILE``. It stops with ``$fatal`` when the file is missing or when any parameter is missing, repeated, unknown or not a finite number. model/ holds the parameter files of the three corners, which ``make model-params`` copies from model bench runs. The table gives a few of them. The ratios are against the core current, read in the array's pin.
+The model reads its parameters from a file of "name value" lines, given with ``+krevo_params=FILE``. It stops with ``$fatal`` when the file is missing or when any parameter is missing, repeated, unknown or not a finite number. model/ holds the parameter files of the three corners, which ``make model-params`` copied from model bench runs on the extracted leaves and macro on 2026-12-25. The table gives a few of them, and the model bench in ``signoff run signoff/krevo.toml`` fits the same values again. The ratios are against the core current, read in the array's pin.
 
 .. list-table::
    :header-rows: 1

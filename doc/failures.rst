@@ -79,7 +79,7 @@ MP1's 32 fingers of 63.4 um were off the grid as well (1.98125 um). The core lay
 Bench slips
 -----------
 
-ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic.
+ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The wakeup bench's ready margin first started its running minimum at 1 ns, so every code printed ready_margin_ns = 1 on the first schematic run (``signoff sim signoff/krevo.toml wakeup --corner tt --schematic``). It now starts at 1e9 ns. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic.
 
 The controller in the wake-up bench
 -----------------------------------

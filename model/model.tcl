@@ -64,22 +64,18 @@ proc krevo::model::fit {table wake_ns} {
     variable supply_points
     variable temp_points
 
-    set core0 [reading $table 0 $vdd_ref $temp_ref core_ua]
-    set parameters [dict create core_ua $core0 wake_ns $wake_ns]
     if {![string is double -strict $wake_ns] || !($wake_ns > 0.0)} {
         error "wake time \"$wake_ns\" ns is not a positive number"
     }
+    set core0 [reading $table 0 $vdd_ref $temp_ref core_ua]
+    set parameters [dict create core_ua $core0 wake_ns $wake_ns]
 
     # Trim shares of the array at code 0
-    set removed 0.0
     for {set b 0} {$b < $bits} {incr b} {
         set share [expr {1.0 - $core0 / [reading $table [expr {1 << $b}] $vdd_ref $temp_ref core_ua]}]
         dict set parameters trim_g$b $share
-        if {$b == $bits - 1} {
-            set removed $share
-        }
     }
-    set core16 [expr {$core0 / (1.0 - $removed)}]
+    set core16 [reading $table 16 $vdd_ref $temp_ref core_ua]
 
     foreach name $outputs {
         set centre [reading $table 16 $vdd_ref $temp_ref $name]
