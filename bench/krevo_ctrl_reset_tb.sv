@@ -19,18 +19,7 @@ module krevo_ctrl_reset_tb;
 
     int unknowns = 0;
 
-    krevo_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .wake_req   (wake_req),
-        .trim_load  (trim_load),
-        .trim_value (trim_value),
-        .test_mode  (test_mode),
-        .pd_n       (pd_n),
-        .ready      (ready),
-        .trim       (trim),
-        .test_en    (test_en)
-    );
+    krevo_ctrl dut (.*);
 
     always #(PERIOD / 2.0) clk = ~clk;
 

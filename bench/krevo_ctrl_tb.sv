@@ -37,18 +37,7 @@ module krevo_ctrl_tb;
     real at_code16 [0:OUTPUTS-1];
     real at_code31 [0:OUTPUTS-1];
 
-    krevo_ctrl #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .wake_req   (wake_req),
-        .trim_load  (trim_load),
-        .trim_value (trim_value),
-        .test_mode  (test_mode),
-        .pd_n       (pd_n),
-        .ready      (ready),
-        .trim       (trim),
-        .test_en    (test_en)
-    );
+    krevo_ctrl #(.WAKE_CYCLES(WAKE_CYCLES)) dut (.*);
 
     krevo_bias model (
         .vdd      (vdd),

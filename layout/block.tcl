@@ -1,16 +1,24 @@
 # Island and block drawing procedures for the Krevo leaves
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+
 # Contact pad of a narrow device, and its space to the gate (Gat.d)
 set pad_size 0.30
 set pad_gap 0.07
 
+# Take a leaf's device sizes and terminals from its schematic's netlist
+proc leaf_devices {cell} {
+    global root netlist sizes nets
+    set netlist [file join $root build xschem $cell.spice]
+    set sizes [device_sizes $netlist]
+    set nets [device_nets $netlist]
+}
+
 # Read the terminals of each kit MOS in a netlist, by instance name
 proc device_nets {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
     set found [dict create]
-    foreach line [split [string map {"\n+" " "} $text] \n] {
+    foreach line [netlist_lines $netlist] {
         if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_([np])mos\s} $line \
                 -> name drain gate source body kind]} {
             dict set found [string toupper $name] \
@@ -54,14 +62,7 @@ proc gate_with_pad {out gx length far} {
 proc narrow_fingers {kind side edge x0 length width gates ends} {
     global strip_width gate_via pad_size pad_gap
     set count [llength $gates]
-    if {[llength $ends] != $count + 1} {
-        error "narrow_fingers: $count gates need [expr {$count + 1}] region ends, got [llength $ends]"
-    }
-    if {$kind eq "n"} {
-        lassign {ndiff ndc} diffusion contact
-    } else {
-        lassign {pdiff pdc} diffusion contact
-    }
+    lassign [row_layers narrow_fingers $kind $gates $ends] diffusion contact
     set sign [expr {$side eq "down" ? -1 : 1}]
     set out [list apply {{edge sign distance} {expr {$edge + $sign * $distance}}} $edge $sign]
     if {$side eq "down"} {

@@ -38,13 +38,18 @@ proc m1_box {x1 y1 x2 y2} {
     paint_box m1 $x1 $y1 $x2 $y2
 }
 
-# Read w, l and ng of each kit MOS in a netlist, in um, by instance name
-proc device_sizes {netlist} {
+# Read a netlist's lines, each with its continuation lines joined
+proc netlist_lines {netlist} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
+    return [split [string map {"\n+" " "} $text] \n]
+}
+
+# Read w, l and ng of each kit MOS in a netlist, in um, by instance name
+proc device_sizes {netlist} {
     set sizes [dict create]
-    foreach line [split [string map {"\n+" " "} $text] \n] {
+    foreach line [netlist_lines $netlist] {
         if {![regexp -nocase {^x(\S+)\s.*\ssg13_lv_[np]mos\s} $line -> name]} {
             continue
         }
@@ -110,17 +115,15 @@ proc span_add {name net x} {
 }
 
 # Vias with a 0.3 um landing on both metals
-proc via1 {x y} {
-    paint_box m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc via_level {level x y} {
+    foreach metal [list m$level m[expr {$level + 1}]] {
+        paint_box $metal [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    paint_box via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-
-proc via2 {x y} {
-    paint_box m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+interp alias {} via1 {} via_level 1
+interp alias {} via2 {} via_level 2
+interp alias {} via3 {} via_level 3
 
 # Horizontal Metal2 and vertical Metal3, 0.3 um wide
 proc m2_line {x1 x2 y} {
@@ -168,6 +171,19 @@ proc ntap_row {x1 x2 y1 y2} {
     paint_box nsc [expr {$x1 + 0.17}] [expr {$middle - 0.08}] [expr {$x2 - 0.17}] [expr {$middle + 0.08}]
 }
 
+# Check that a row has one more region end than gates, and give its
+# diffusion and contact layers
+proc row_layers {caller kind gates ends} {
+    set count [llength $gates]
+    if {[llength $ends] != $count + 1} {
+        error "$caller: $count gates need [expr {$count + 1}] region ends, got [llength $ends]"
+    }
+    if {$kind eq "n"} {
+        return {ndiff ndc}
+    }
+    return {pdiff pdc}
+}
+
 # Draw a row of gates on one diffusion. side is down when the gate pads lie
 # below the diffusion (edge is then its bottom) and up when they lie above it.
 # Each gate is "bus" for a pad under the gate via line, or the y of a rail
@@ -175,14 +191,7 @@ proc ntap_row {x1 x2 y1 y2} {
 proc fingers {kind side edge x0 length width gates ends} {
     global sd_length strip_width pad_near pad_far gate_via
     set count [llength $gates]
-    if {[llength $ends] != $count + 1} {
-        error "fingers: $count gates need [expr {$count + 1}] region ends, got [llength $ends]"
-    }
-    if {$kind eq "n"} {
-        lassign {ndiff ndc} diffusion contact
-    } else {
-        lassign {pdiff pdc} diffusion contact
-    }
+    lassign [row_layers fingers $kind $gates $ends] diffusion contact
     set sign [expr {$side eq "down" ? -1 : 1}]
     if {$side eq "down"} {
         set low $edge

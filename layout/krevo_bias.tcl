@@ -16,10 +16,7 @@ set column_gap 2.0
 
 # Read a subcircuit's port list from a netlist
 proc subckt_ports {file name} {
-    set channel [open $file r]
-    set text [string map {"\n+" " "} [read $channel]]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [netlist_lines $file] {
         if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> ports]} {
             return [regexp -all -inline {\S+} $ports]
         }
@@ -29,12 +26,9 @@ proc subckt_ports {file name} {
 
 # Read the top's instances: name, cell and the net on each port
 proc top_instances {file name} {
-    set channel [open $file r]
-    set text [string map {"\n+" " "} [read $channel]]
-    close $channel
     set instances [dict create]
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [netlist_lines $file] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt" && [lindex $words 1] eq $name} {

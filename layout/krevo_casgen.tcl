@@ -1,14 +1,10 @@
 # Krevo cascode generator layout
 
 set cell krevo_casgen
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 
 # Take the sizes and nets from the schematic's netlist
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build xschem $cell.spice]
-set sizes [device_sizes $netlist]
-set nets [device_nets $netlist]
+leaf_devices $cell
 
 # The four vpd copies and the vpd diode share one common-centroid island.
 # MNK keeps the core mirror's 1.45 um fingers, two in one island and one in

@@ -1,14 +1,10 @@
 # Krevo input stages layout
 
 set cell krevo_inputs
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 
 # Take the sizes and nets from the schematic's netlist
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build xschem $cell.spice]
-set sizes [device_sizes $netlist]
-set nets [device_nets $netlist]
+leaf_devices $cell
 
 # Groups from the left: the pd_n inverter and its buffer, then the NAND of
 # test_en and pd_b and its inverter

@@ -1,17 +1,13 @@
 # Krevo trim array layout
 
 set cell krevo_rtrim
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 
 
 # Read the rsil units of a netlist: name, both ends, w and l in um
 proc resistor_units {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
     set found [dict create]
-    foreach line [split [string map {"\n+" " "} $text] \n] {
+    foreach line [netlist_lines $netlist] {
         if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rsil\s.*\mw=([0-9.]+)u\s+l=([0-9.]+)u} $line \
                 -> name top bottom body w l]} {
             dict set found [string toupper $name] [dict create top $top bottom $bottom w $w l $l]
@@ -27,12 +23,6 @@ proc via_region {level x1 y1 x2 y2} {
         paint_box $metal $x1 $y1 $x2 $y2
     }
     paint_box via$level [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc via3 {x y} {
-    paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc m4_line {x1 x2 y} {
@@ -121,10 +111,7 @@ proc switch_pair {device x0 base} {
 }
 
 # Take the sizes and nets from the schematic's netlist
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build xschem $cell.spice]
-set sizes [device_sizes $netlist]
-set nets [device_nets $netlist]
+leaf_devices $cell
 set units [resistor_units $netlist]
 
 # Check the array against the netlist: segments from vdd, R0, two dummies

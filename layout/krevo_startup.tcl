@@ -1,14 +1,10 @@
 # Krevo start-up injector layout
 
 set cell krevo_startup
-source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 
 # Take the sizes and nets from the schematic's netlist
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build xschem $cell.spice]
-set sizes [device_sizes $netlist]
-set nets [device_nets $netlist]
+leaf_devices $cell
 
 # One group: the sense copy, the clamp and the injector in the NMOS row, the
 # long pull-up over the sense copy

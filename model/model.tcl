@@ -82,20 +82,22 @@ proc krevo::model::fit {table wake_ns} {
         dict set parameters ratio_$name [expr {$centre / $core16}]
 
         # Supply and temperature quadratics through three points each
-        lassign $supply_points low high
-        lassign [quadratic [expr {$low - $vdd_ref}] \
-            [expr {[reading $table 16 $low $temp_ref $name] / $centre - 1.0}] \
-            [expr {$high - $vdd_ref}] \
-            [expr {[reading $table 16 $high $temp_ref $name] / $centre - 1.0}]] first second
-        dict set parameters supply1_$name $first
-        dict set parameters supply2_$name $second
-        lassign $temp_points low high
-        lassign [quadratic [expr {$low - $temp_ref}] \
-            [expr {[reading $table 16 $vdd_ref $low $name] / $centre - 1.0}] \
-            [expr {$high - $temp_ref}] \
-            [expr {[reading $table 16 $vdd_ref $high $name] / $centre - 1.0}]] first second
-        dict set parameters temp1_$name $first
-        dict set parameters temp2_$name $second
+        foreach {term points} [list supply $supply_points temp $temp_points] {
+            set pairs {}
+            foreach point $points {
+                if {$term eq "supply"} {
+                    set value [reading $table 16 $point $temp_ref $name]
+                    lappend pairs [expr {$point - $vdd_ref}]
+                } else {
+                    set value [reading $table 16 $vdd_ref $point $name]
+                    lappend pairs [expr {$point - $temp_ref}]
+                }
+                lappend pairs [expr {$value / $centre - 1.0}]
+            }
+            lassign [quadratic {*}$pairs] first second
+            dict set parameters ${term}1_$name $first
+            dict set parameters ${term}2_$name $second
+        }
     }
     return $parameters
 }

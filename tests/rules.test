@@ -141,6 +141,22 @@ test m1-corner {a neighbour off the line's corner has no parallel run} -body {
     rule M1.e m1_corner
 } -result {0 -}
 
+test m1-width-at {a Metal1 line of exactly 0.3 um is not wide} -body {
+    rule M1.e m1_width_at
+} -result {0 -}
+
+test m1-width-over {a Metal1 line of 0.31 um is wide} -body {
+    rule M1.e m1_width_over
+} -result {1 0.210}
+
+test m1-run-at {a run of exactly 1 um is not above 1 um} -body {
+    rule M1.e m1_run_at
+} -result {0 -}
+
+test m1-run-over {a run of 1.01 um is above 1 um} -body {
+    rule M1.e m1_run_over
+} -result {1 0.210}
+
 test m1-order {the smallest of two failing spaces, in either order} -body {
     list [rule M1.e m1_order_a] [rule M1.e m1_order_b]
 } -result {{2 0.200} {2 0.200}}
@@ -149,6 +165,30 @@ test m2-close {0.5 um Metal2 at 0.23 um fails} -body {
     rule M2.e m2_close
 } -result {1 0.230}
 
+test m2-clear {0.5 um Metal2 at 0.25 um passes} -body {
+    rule M2.e m2_clear
+} -result {0 -}
+
+test m2-width-at {a Metal2 line of exactly 0.39 um is not wide} -body {
+    rule M2.e m2_width_at
+} -result {0 -}
+
+test m4-edges {0.5 um Metal4 at 0.23 um fails and at 0.25 um passes} -body {
+    list [rule M4.e m4_close] [rule M4.e m4_clear]
+} -result {{1 0.230} {0 -}}
+
+test m5-edges {0.5 um Metal5 at 0.23 um fails and at 0.25 um passes} -body {
+    list [rule M5.e m5_close] [rule M5.e m5_clear]
+} -result {{1 0.230} {0 -}}
+
+test m3-wide-edges {12 um Metal3 over 12 um at 0.59 um fails the 0.6 um rule and at 0.61 um passes} -body {
+    list [rule M3.f m3_wide_close] [rule M3.f m3_wide_clear]
+} -result {{1 0.590} {0 -}}
+
+test m3-wide-at {a Metal3 line of exactly 10 um is not wide for the 0.6 um rule} -body {
+    list [rule M3.e m3_wide_at] [rule M3.f m3_wide_at]
+} -result {{0 -} {0 -}}
+
 test m3-wide {12 um Metal3 at 0.5 um over 12 um fails the 0.6 um rule only} -body {
     list [rule M3.e m3_wide] [rule M3.f m3_wide]
 } -result {{0 -} {1 0.500}}
@@ -156,6 +196,14 @@ test m3-wide {12 um Metal3 at 0.5 um over 12 um fails the 0.6 um rule only} -bod
 test tm2-close {6 um TopMetal2 at 4 um over 60 um fails} -body {
     rule TM2.bR tm2_close
 } -result {1 4.000}
+
+test tm2-edges {6 um TopMetal2 over 60 um at 4.99 um fails and at 5.01 um passes} -body {
+    list [rule TM2.bR tm2_edge_close] [rule TM2.bR tm2_edge_clear]
+} -result {{1 4.990} {0 -}}
+
+test tm2-run-at {a TopMetal2 run of exactly 50 um is not above 50 um} -body {
+    rule TM2.bR tm2_run_at
+} -result {0 -}
 
 test tm2-inductor {TopMetal2 under IND is left out} -body {
     rule TM2.bR tm2_inductor

@@ -13,6 +13,8 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 # A small substrate tie and a Metal1 strip, so that every cell has the layers the measure needs
@@ -46,10 +48,29 @@ CASES = {
                      line(METAL1, 0.6, 20.6, 0.6, 0.21)],
     "m1_corner": TIE + [line(METAL1, 0, 20, 2, 0.4), line(METAL1, 2.1, 20.5, 2, 0.2)],
 
+    # Metal1 at the edges of the wide rule: a line of exactly 0.3 um is not wider than 0.3 um,
+    # one of 0.31 um is, and a run of exactly 1 um is not above 1 um where one of 1.01 um is
+    "m1_width_at": TIE + [line(METAL1, 0, 20, 2, 0.3), line(METAL1, 0, 20.51, 2, 0.2)],
+    "m1_width_over": TIE + [line(METAL1, 0, 20, 2, 0.31), line(METAL1, 0, 20.52, 2, 0.2)],
+    "m1_run_at": TIE + [line(METAL1, 0, 20, 2, 0.4), line(METAL1, 0.5, 20.61, 1.0, 0.2)],
+    "m1_run_over": TIE + [line(METAL1, 0, 20, 2, 0.4), line(METAL1, 0.5, 20.61, 1.01, 0.2)],
+
     # Metal2 to Metal5 and TopMetal2
     "m2_close": TIE + [line(METAL2, 0, 20, 2, 0.5), line(METAL2, 0, 20.73, 2, 0.2)],
+    "m2_clear": TIE + [line(METAL2, 0, 20, 2, 0.5), line(METAL2, 0, 20.75, 2, 0.2)],
+    "m2_width_at": TIE + [line(METAL2, 0, 20, 2, 0.39), line(METAL2, 0, 20.62, 2, 0.2)],
+    "m4_close": TIE + [line(METAL4, 0, 20, 2, 0.5), line(METAL4, 0, 20.73, 2, 0.2)],
+    "m4_clear": TIE + [line(METAL4, 0, 20, 2, 0.5), line(METAL4, 0, 20.75, 2, 0.2)],
+    "m5_close": TIE + [line(METAL5, 0, 20, 2, 0.5), line(METAL5, 0, 20.73, 2, 0.2)],
+    "m5_clear": TIE + [line(METAL5, 0, 20, 2, 0.5), line(METAL5, 0, 20.75, 2, 0.2)],
     "m3_wide": TIE + [line(METAL3, 0, 20, 12, 12), line(METAL3, 0, 32.5, 12, 1)],
+    "m3_wide_close": TIE + [line(METAL3, 0, 20, 12, 12), line(METAL3, 0, 32.59, 12, 1)],
+    "m3_wide_clear": TIE + [line(METAL3, 0, 20, 12, 12), line(METAL3, 0, 32.61, 12, 1)],
+    "m3_wide_at": TIE + [line(METAL3, 0, 20, 12, 10), line(METAL3, 0, 30.5, 12, 1)],
     "tm2_close": TIE + [line(TOPMETAL2, 0, 20, 60, 6), line(TOPMETAL2, 0, 30, 60, 3)],
+    "tm2_edge_close": TIE + [line(TOPMETAL2, 0, 20, 60, 6), line(TOPMETAL2, 0, 30.99, 60, 3)],
+    "tm2_edge_clear": TIE + [line(TOPMETAL2, 0, 20, 60, 6), line(TOPMETAL2, 0, 31.01, 60, 3)],
+    "tm2_run_at": TIE + [line(TOPMETAL2, 0, 20, 60, 6), line(TOPMETAL2, 5, 30, 50, 3)],
     "tm2_inductor": TIE + [line(TOPMETAL2, 0, 20, 60, 6), line(TOPMETAL2, 0, 30, 60, 3),
                            (IND, (-1, 19, 61, 26.5))],
 
