@@ -71,13 +71,20 @@ set channel [open $timescale w]
 puts $channel "+timescale+1ns/1ps"
 close $channel
 
+# Compile a bench with the controller, its top module named as the file
+proc compile {top sources} {
+    global folder timescale
+    set vvp [file join $folder $top.vvp]
+    file delete $vvp
+    run "compiling $top" [list iverilog -g2012 -Wall -Wno-timescale -c $timescale -s $top -o $vvp \
+        rtl/krevo_ctrl.sv {*}$sources bench/$top.sv]
+    return $vvp
+}
+
 # Build and run the self-checking bench around the model
 # It runs once with the model fitted at each corner, so that the settling
 # check meets the slowest wake time as well as the typical one.
-set bench [file join $folder krevo_ctrl_tb.vvp]
-file delete $bench
-run "compiling krevo_ctrl_tb" [list iverilog -g2012 -Wall -Wno-timescale -c $timescale -s krevo_ctrl_tb -o $bench \
-    rtl/krevo_ctrl.sv model/krevo_bias.sv bench/krevo_ctrl_tb.sv]
+set bench [compile krevo_ctrl_tb model/krevo_bias.sv]
 set failures {}
 if {[file exists $bench]} {
     foreach corner {tt slow fast} {
@@ -98,10 +105,7 @@ if {[llength $failures] == 3} {
 }
 
 # Build and run the reset test on the controller alone
-set test [file join $folder krevo_ctrl_reset_tb.vvp]
-file delete $test
-run "compiling krevo_ctrl_reset_tb" [list iverilog -g2012 -Wall -Wno-timescale -c $timescale -s krevo_ctrl_reset_tb -o $test \
-    rtl/krevo_ctrl.sv bench/krevo_ctrl_reset_tb.sv]
+set test [compile krevo_ctrl_reset_tb {}]
 set unknowns {}
 if {[file exists $test]} {
     set lines [run "running krevo_ctrl_reset_tb" [list vvp -n $test]]

@@ -73,24 +73,23 @@ foreach window 2 1 0
   meas tran release when v(xtb.pd_n)=$&half rise=1 td=$&start
   meas tran readytime when v(ready)=$&half rise=1 td=$&start
 
-  * final values 4.9 us after release, several wake times on
-  meas tran final0 find i(v.xtb.xfix.visink0) at=$&stop
-  meas tran final1 find i(v.xtb.xfix.visink1) at=$&stop
-  meas tran final2 find i(v.xtb.xfix.visink2) at=$&stop
-  meas tran final3 find i(v.xtb.xfix.visink3) at=$&stop
-  meas tran final4 find i(v.xtb.xfix.visource0) at=$&stop
-  meas tran final5 find i(v.xtb.xfix.visource1) at=$&stop
-
-  * last time in the window outside 1% of the final value, for each output
-  let late0 = vecmax((abs(i(v.xtb.xfix.visink0)/final0 - 1) gt 0.01)*inside*time)
-  let late1 = vecmax((abs(i(v.xtb.xfix.visink1)/final1 - 1) gt 0.01)*inside*time)
-  let late2 = vecmax((abs(i(v.xtb.xfix.visink2)/final2 - 1) gt 0.01)*inside*time)
-  let late3 = vecmax((abs(i(v.xtb.xfix.visink3)/final3 - 1) gt 0.01)*inside*time)
-  let late4 = vecmax((abs(i(v.xtb.xfix.visource0)/final4 - 1) gt 0.01)*inside*time)
-  let late5 = vecmax((abs(i(v.xtb.xfix.visource1)/final5 - 1) gt 0.01)*inside*time)
-  compose late values ($&late0) ($&late1) ($&late2) ($&late3) ($&late4) ($&late5)
-  let code_settle_ns = (vecmax(late) - release)*1e9
-  let code_margin_ns = (readytime - vecmax(late))*1e9
+  * final values 4.9 us after release, several wake times on, and the last
+  * time in the window outside 1% of each output's final value
+  let late = 0
+  let final_error_pct = 0
+  foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+    meas tran final find i(v.xtb.xfix.$pin) at=$&stop
+    let last = vecmax((abs(i(v.xtb.xfix.$pin)/final - 1) gt 0.01)*inside*time)
+    if last > late
+      let late = last
+    end
+    let pin_error = abs(abs(final)*1e6 - 10)*10
+    if pin_error > final_error_pct
+      let final_error_pct = pin_error
+    end
+  end
+  let code_settle_ns = (late - release)*1e9
+  let code_margin_ns = (readytime - late)*1e9
   echo window $window
   print code_settle_ns code_margin_ns
   if code_settle_ns > settle
@@ -106,8 +105,6 @@ print settle_ns ready_margin_ns
 
 * A dead output would settle at once, so at code 16, the first window and
 * the last one read, its final value is held to 10 uA as well.
-compose finals values ($&final0) ($&final1) ($&final2) ($&final3) ($&final4) ($&final5)
-let final_error_pct = vecmax(abs(abs(finals)*1e6 - 10)*10)
 print final_error_pct
 .endc
 .end

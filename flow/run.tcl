@@ -31,6 +31,20 @@ proc fail {message} {
     exit 1
 }
 
+# Stop after a failed make, with the end of its log
+proc fail_with_log {message log} {
+    puts stderr [exec tail -n 30 $log]
+    fail "$message, see $log"
+}
+
+# Read a whole file
+proc read_file {file} {
+    set stream [open $file]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 # Clear the previous build
 # make would otherwise reuse stages built with another configuration.
 foreach folder {logs objects reports results} {
@@ -51,8 +65,7 @@ foreach stage {synth floorplan place cts route finish} {
     flush stdout
     set begun [clock seconds]
     if {[catch {exec {*}$make $stage >& $log}]} {
-        puts stderr [exec tail -n 30 $log]
-        fail "$stage failed, see $log"
+        fail_with_log "$stage failed" $log
     }
     puts "flow: $stage done in [expr {[clock seconds] - $begun}] s"
 }
@@ -72,12 +85,10 @@ puts "flow: timing and power of 6_final (log in $log)"
 flush stdout
 if {[catch {exec {*}$make run RUN_SCRIPT=[file join $flow report.tcl] \
         RUN_LOG_NAME_STEM=krevo_report >& $log}]} {
-    puts stderr [exec tail -n 30 $log]
-    fail "the timing and power report failed, see $log"
+    fail_with_log "the timing and power report failed" $log
 }
 if {![file exists $figures_file]} {
-    puts stderr [exec tail -n 30 $log]
-    fail "the report wrote no figures, see $log"
+    fail_with_log "the report wrote no figures" $log
 }
 
 # Read the report's figures
@@ -91,9 +102,7 @@ proc number {text name} {
     }
     return $value
 }
-set stream [open $figures_file]
-set text [read $stream]
-close $stream
+set text [read_file $figures_file]
 foreach corner {slow fast} {
     set setup($corner) [number $text setup_slack_${corner}_ns]
     set hold($corner) [number $text hold_slack_${corner}_ns]
@@ -111,16 +120,12 @@ foreach file [list $route_log $route_report] {
         fail "the detailed router left no $file"
     }
 }
-set stream [open $route_log]
-set text [read $stream]
-close $stream
+set text [read_file $route_log]
 set counts [regexp -all -inline -line {Number of violations = (\d+)} $text]
 if {[llength $counts] == 0} {
     fail "no violation count in $route_log"
 }
-set stream [open $route_report]
-set listed [regexp -all -line {^\s*violation type:} [read $stream]]
-close $stream
+set listed [regexp -all -line {^\s*violation type:} [read_file $route_report]]
 set violations [expr {max([lindex $counts end], $listed)}]
 
 # Print the figures
