@@ -6,6 +6,7 @@ export PDK := ihp-sg13g2
 
 CELLS := krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SPLIT := build/bench/krevo_split.spice
 TABLES := build/gmid/nmos.grid build/gmid/pmos.grid build/gmid/long/nmos.grid build/gmid/long/pmos.grid
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -22,7 +23,13 @@ CONTROLLER := build/ctrl/krevo_ctrl.vvp
 
 all: netlists tables $(CONTROLLER) bias
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SPLIT)
+
+# The top with ammeters for the benches that read the core and injector
+# currents, written from the top netlist so that it wires the leaves as the
+# top does
+$(SPLIT): netlist/krevo_bias.spice bench/split.tcl $(NETLISTS)
+	tclsh bench/split.tcl
 
 build/xschem/%.spice: design/%.sch design/%.sym
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem

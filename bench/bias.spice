@@ -21,7 +21,8 @@ Vt1 t1 0 {bit1*vddd}
 Vt0 t0 0 {bit0*vddd}
 Vten ten_in 0 0
 
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 save i(v.xtb.xfix.vidd) i(vsup) i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2)

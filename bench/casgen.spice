@@ -12,8 +12,10 @@ Ing vdd vng 10u
 * enabled
 Vpd pd 0 0
 Vpd_b pd_b 0 {vdd}
+Vpdd pdd 0 0
+Vpdd_b pdd_b 0 {vdd}
 
-Xcasgen vdd 0 vpg vng vbn vcn vbp vcp pd pd_b krevo_casgen
+Xcasgen vdd 0 vpg vng vbn vcn vbp vcp pd pd_b pdd pdd_b krevo_casgen
 
 * vbn into a diode of four bank mirror units, through an ammeter; vbp held
 * as the bank's pull would hold it

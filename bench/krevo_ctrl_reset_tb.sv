@@ -12,10 +12,12 @@ module krevo_ctrl_reset_tb;
     logic       trim_load;
     logic [4:0] trim_value;
     logic       test_mode;
+    logic       standby_mode;
     logic       pd_n;
     logic       ready;
     logic [4:0] trim;
     logic       test_en;
+    logic       standby;
 
     int unknowns = 0;
 
@@ -25,23 +27,23 @@ module krevo_ctrl_reset_tb;
 
     // Count the output bits that are X or Z
     task automatic sample(input string when);
-        logic [7:0] bits;
+        logic [8:0] bits;
         int found;
-        bits = {pd_n, ready, trim, test_en};
+        bits = {pd_n, ready, trim, test_en, standby};
         found = 0;
-        for (int b = 0; b < 8; b++) begin
+        for (int b = 0; b < 9; b++) begin
             if (bits[b] !== 1'b0 && bits[b] !== 1'b1) found++;
         end
         unknowns += found;
-        $display("reset: %s at %0.3f ns: pd_n %b, ready %b, trim %b, test_en %b, %0d unknown",
-                 when, $realtime, pd_n, ready, trim, test_en, found);
+        $display("reset: %s at %0.3f ns: pd_n %b, ready %b, trim %b, test_en %b, standby %b, %0d unknown",
+                 when, $realtime, pd_n, ready, trim, test_en, standby, found);
     endtask
 
     initial begin
         // Run with every data input unknown
         repeat (3) @(posedge clk);
-        $display("reset: before reset, pd_n %b, ready %b, trim %b, test_en %b",
-                 pd_n, ready, trim, test_en);
+        $display("reset: before reset, pd_n %b, ready %b, trim %b, test_en %b, standby %b",
+                 pd_n, ready, trim, test_en, standby);
 
         // Assert the reset away from a clock edge
         #5 rst_n = 1'b0;
@@ -51,13 +53,15 @@ module krevo_ctrl_reset_tb;
         #1 sample("3 rising edges into reset");
 
         // Drive the inputs known before the release
-        // An unknown wake_req, trim_load or test_mode reaches pd_n, trim or
-        // test_en within a few edges of the release, which is the input's
-        // fault and not the reset's, so only the reset phase runs with them.
+        // An unknown wake_req, trim_load, test_mode or standby_mode reaches
+        // pd_n, trim, test_en or standby within a few edges of the release,
+        // which is the input's fault and not the reset's, so only the reset
+        // phase runs with them.
         wake_req = 1'b0;
         trim_load = 1'b0;
         trim_value = 5'd0;
         test_mode = 1'b0;
+        standby_mode = 1'b0;
         repeat (2) @(negedge clk);
         sample("in reset with the inputs known");
 

@@ -4,12 +4,14 @@
 
 module krevo_ctrl_tb;
 
-    localparam real PERIOD      = 31.25;
-    localparam int  WAKE_CYCLES = 48;
-    localparam int  LATENCY     = 3;
-    localparam int  OUTPUTS     = 7;
-    localparam real TOLERANCE   = 0.01;
-    localparam real SETTLE      = 2000.0;
+    localparam real PERIOD         = 31.25;
+    localparam int  WAKE_CYCLES    = 48;
+    localparam int  STANDBY_CYCLES = 16;
+    localparam int  CORE_CYCLES    = 48;
+    localparam int  LATENCY        = 3;
+    localparam int  OUTPUTS        = 7;
+    localparam real TOLERANCE      = 0.01;
+    localparam real SETTLE         = 2000.0;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -17,10 +19,12 @@ module krevo_ctrl_tb;
     logic       trim_load = 1'b0;
     logic [4:0] trim_value = 5'd0;
     logic       test_mode = 1'b0;
+    logic       standby_mode = 1'b0;
     logic       pd_n;
     logic       ready;
     logic [4:0] trim;
     logic       test_en;
+    logic       standby;
 
     real vdd  = 1.2;
     real temp = 27.0;
@@ -32,17 +36,25 @@ module krevo_ctrl_tb;
     real pd_high = 0.0;
     real ready_rise;
     int  ready_rises = 0;
+    int  expected_cycles = WAKE_CYCLES;
+    real core_change = 0.0;
+    int  core_lead = 0;
     real at_ready [0:OUTPUTS-1];
     real at_code0 [0:OUTPUTS-1];
     real at_code16 [0:OUTPUTS-1];
     real at_code31 [0:OUTPUTS-1];
 
-    krevo_ctrl #(.WAKE_CYCLES(WAKE_CYCLES)) dut (.*);
+    krevo_ctrl #(
+        .WAKE_CYCLES    (WAKE_CYCLES),
+        .STANDBY_CYCLES (STANDBY_CYCLES),
+        .CORE_CYCLES    (CORE_CYCLES)
+    ) dut (.*);
 
     krevo_bias model (
         .vdd      (vdd),
         .temp     (temp),
         .pd_n     (pd_n),
+        .standby  (standby),
         .trim     (trim),
         .test_en  (test_en),
         .isink0   (isink0),
@@ -85,10 +97,14 @@ module krevo_ctrl_tb;
                   $sformatf("ready is %b while pd_n is %b", ready, pd_n));
     end
 
+    // Note when standby rises or the code changes
+    always @(posedge standby or trim) core_change = $realtime;
+
     // Time the wake-up from pd_n
     always @(pd_n) begin
         if (pd_n === 1'b1) begin
             pd_rise = $realtime;
+            core_lead = $rtoi((pd_rise - core_change) / PERIOD + 0.5);
         end else begin
             if (pd_rise >= 0.0) pd_high = ($realtime - pd_rise) / PERIOD;
             pd_rise = -1.0;
@@ -105,10 +121,10 @@ module krevo_ctrl_tb;
             if (watching && pd_rise >= 0.0) begin
                 real cycles;
                 cycles = (ready_rise - pd_rise) / PERIOD;
-                $display("ctrl: ready rose %0.2f cycles after pd_n", cycles);
-                check(cycles > WAKE_CYCLES - 0.01,
+                $display("ctrl: ready rose %0.2f cycles after pd_n, %0d expected", cycles, expected_cycles);
+                check(cycles > expected_cycles - 0.01,
                       $sformatf("ready rose after only %0.2f cycles of pd_n high", cycles));
-                check(cycles < WAKE_CYCLES + 0.01,
+                check(cycles < expected_cycles + 0.01,
                       $sformatf("ready rose late, %0.2f cycles after pd_n", cycles));
             end
         end
@@ -123,11 +139,23 @@ module krevo_ctrl_tb;
         repeat (4) @(negedge clk);
         check(pd_n === 1'b0 && ready === 1'b0,
               $sformatf("pd_n is %b and ready %b in reset", pd_n, ready));
+        check(standby === 1'b0, $sformatf("standby is %b in reset", standby));
         watching = 1'b1;
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
         check(pd_n === 1'b0, $sformatf("pd_n is %b after reset", pd_n));
         check(ready === 1'b0, $sformatf("ready is %b after reset", ready));
+        check(standby === standby_mode,
+              $sformatf("standby is %b after reset with standby_mode %b", standby, standby_mode));
+    endtask
+
+    // Check that pd_n, ready and every output are off
+    task automatic check_off(input string when);
+        check(pd_n === 1'b0 && ready === 1'b0,
+              $sformatf("pd_n is %b and ready %b %s", pd_n, ready, when));
+        for (int k = 0; k < OUTPUTS; k++)
+            check(output_value(k) == 0.0,
+                  $sformatf("%s carries %g A %s", model.output_name(k), output_value(k), when));
     endtask
 
     // Raise the request and wait for pd_n
@@ -162,16 +190,19 @@ module krevo_ctrl_tb;
         end
         $display("ctrl: pd_n fell %0d edges after the request dropped", fell);
         check(ready === 1'b0, $sformatf("ready is %b after pd_n fell", ready));
+        check_off(standby === 1'b1 ? "in standby" : "in power-down");
     endtask
 
     // Wait for ready, then compare the outputs with their values later on
-    task automatic wake_and_settle();
+    task automatic wake_and_settle(input int cycles);
         int   rises;
         int   edges;
         int   checked;
         real  final_value;
         bit   expect_on;
 
+        $display("ctrl: wake with standby %b and trim %0d, %0d cycles expected", standby, trim, cycles);
+        expected_cycles = cycles;
         rises = ready_rises;
         raise_request();
         edges = 0;
@@ -207,14 +238,15 @@ module krevo_ctrl_tb;
     // The request reaches the count LATENCY edges after it changes, and the
     // count starts on the edge after pd_n rises, so dropping it after
     // count + 1 edges leaves the count at exactly that value when pd_n falls.
-    task automatic withdraw_at(input int count);
+    task automatic withdraw_at(input int count, input int cycles);
         $display("ctrl: request withdrawn at count %0d", count);
+        expected_cycles = cycles;
         @(negedge clk) wake_req = 1'b1;
         repeat (count + 1) @(posedge clk);
         drop_request();
         $display("ctrl: pd_n was high for %0.2f cycles", pd_high);
         repeat (6) @(negedge clk);
-        wake_and_settle();
+        wake_and_settle(cycles);
     endtask
 
     // Load a trim code and check that it reaches the port
@@ -235,6 +267,42 @@ module krevo_ctrl_tb;
         check(test_en === value, $sformatf("test_en is %b with test_mode %b", test_en, value));
     endtask
 
+    // Set standby_mode and check standby on the next edge
+    task automatic set_standby_mode(input logic value);
+        @(negedge clk) standby_mode = value;
+        check(standby === ~value, $sformatf("standby is %b before the edge", standby));
+        @(posedge clk) #0.001;
+        check(standby === value, $sformatf("standby is %b one edge after standby_mode %b", standby, value));
+        @(negedge clk);
+    endtask
+
+    // Wake with pd_n rising a given number of edges after the core's last
+    // change, the rise of standby or a new trim code
+    // The change lands on the edge after the negedge where it was set, and a
+    // request raised on the following negedge reaches pd_n on the fourth
+    // edge from there. The core count starts on the edge after the change,
+    // so the short count applies from CORE_CYCLES + 1 edges on.
+    task automatic wake_after(input int distance, input int cycles);
+        repeat (distance - 4) @(negedge clk);
+        wake_and_settle(cycles);
+        $display("ctrl: pd_n rose %0d edges after the core's last change", core_lead);
+        check(core_lead == distance,
+              $sformatf("pd_n rose %0d edges after the core's last change, not %0d", core_lead, distance));
+    endtask
+
+    // Change standby while awake and check that nothing else moves
+    task automatic toggle_standby_awake(input logic value);
+        real awake_values [0:OUTPUTS-1];
+        for (int k = 0; k < OUTPUTS; k++) awake_values[k] = output_value(k);
+        set_standby_mode(value);
+        repeat (4) @(negedge clk);
+        check(pd_n === 1'b1 && ready === 1'b1,
+              $sformatf("pd_n is %b and ready %b after standby went to %b while awake", pd_n, ready, value));
+        for (int k = 0; k < OUTPUTS; k++)
+            check(output_value(k) == awake_values[k],
+                  $sformatf("%s moved when standby went to %b while awake", model.output_name(k), value));
+    endtask
+
     // Copy the settled outputs at one code
     task automatic record_code(input int code);
         for (int k = 0; k < OUTPUTS; k++) begin
@@ -248,7 +316,7 @@ module krevo_ctrl_tb;
 
     // Stop a hung run
     initial begin
-        #200000;
+        #500000;
         check(1'b0, "watchdog expired");
         $display("failures = %0d", failures);
         $finish;
@@ -272,36 +340,36 @@ module krevo_ctrl_tb;
 
         // Wake at the reset code, then withdraw after ready
         $display("ctrl: wake at the reset code");
-        wake_and_settle();
+        wake_and_settle(WAKE_CYCLES);
         $display("ctrl: request withdrawn after ready");
         drop_request();
         repeat (6) @(negedge clk);
-        wake_and_settle();
+        wake_and_settle(WAKE_CYCLES);
         drop_request();
 
         // Withdraw during the count, each time from a fresh reset
         reset_controller();
-        withdraw_at(1);
+        withdraw_at(1, WAKE_CYCLES);
         drop_request();
         reset_controller();
-        withdraw_at(40);
+        withdraw_at(40, WAKE_CYCLES);
         drop_request();
         reset_controller();
-        withdraw_at(47);
+        withdraw_at(47, WAKE_CYCLES);
         drop_request();
 
         // Wake at each trim code with the test output on
         set_test_mode(1'b1);
         load_trim(5'd0);
-        wake_and_settle();
+        wake_and_settle(WAKE_CYCLES);
         record_code(0);
         drop_request();
         load_trim(5'd16);
-        wake_and_settle();
+        wake_and_settle(WAKE_CYCLES);
         record_code(16);
         drop_request();
         load_trim(5'd31);
-        wake_and_settle();
+        wake_and_settle(WAKE_CYCLES);
         record_code(31);
 
         // Order the currents by code
@@ -317,6 +385,124 @@ module krevo_ctrl_tb;
         check(itest == 0.0, $sformatf("itest carries %g A with test_en low", itest));
         check(isink0 > 0.0, "isink0 stopped with test_en");
         drop_request();
+
+        // Reset in standby, then hold every output off while the core runs
+        $display("ctrl: standby");
+        set_standby_mode(1'b1);
+        reset_controller();
+        repeat (CORE_CYCLES + 8) @(negedge clk);
+        check_off("in standby");
+
+        // Wake from the running core, then withdraw during the short count
+        $display("ctrl: wake from standby");
+        wake_and_settle(STANDBY_CYCLES);
+        drop_request();
+        withdraw_at(1, STANDBY_CYCLES);
+        drop_request();
+        withdraw_at(STANDBY_CYCLES - 1, STANDBY_CYCLES);
+        drop_request();
+
+        // Wake from standby at the end codes with the test output on
+        // Code 0 has the least core current and the longest standby wake.
+        $display("ctrl: wake from standby at codes 0 and 31");
+        set_test_mode(1'b1);
+        load_trim(5'd0);
+        wake_after(CORE_CYCLES + 8, STANDBY_CYCLES);
+        drop_request();
+        load_trim(5'd31);
+        wake_after(CORE_CYCLES + 8, STANDBY_CYCLES);
+        drop_request();
+        set_test_mode(1'b0);
+
+        // Load a code in standby well inside, just inside and just past the limit
+        $display("ctrl: trim loaded in standby");
+        load_trim(5'd0);
+        wake_after(CORE_CYCLES / 2, WAKE_CYCLES);
+        drop_request();
+        load_trim(5'd31);
+        wake_after(CORE_CYCLES, WAKE_CYCLES);
+        drop_request();
+        load_trim(5'd16);
+        wake_after(CORE_CYCLES + 1, STANDBY_CYCLES);
+        drop_request();
+
+        // Raise standby well inside, just inside and just past the limit
+        $display("ctrl: standby raised before the request");
+        set_standby_mode(1'b0);
+        repeat (4) @(negedge clk);
+        set_standby_mode(1'b1);
+        wake_after(CORE_CYCLES / 2, WAKE_CYCLES);
+        drop_request();
+        set_standby_mode(1'b0);
+        repeat (4) @(negedge clk);
+        set_standby_mode(1'b1);
+        wake_after(CORE_CYCLES, WAKE_CYCLES);
+        drop_request();
+        set_standby_mode(1'b0);
+        repeat (4) @(negedge clk);
+        set_standby_mode(1'b1);
+        wake_after(CORE_CYCLES + 1, STANDBY_CYCLES);
+        drop_request();
+
+        // Wake cold after standby
+        $display("ctrl: cold wake after standby");
+        set_standby_mode(1'b0);
+        repeat (CORE_CYCLES + 8) @(negedge clk);
+        check_off("in power-down");
+        wake_and_settle(WAKE_CYCLES);
+
+        // Enter standby while awake, then wake at once from it
+        $display("ctrl: standby changed while awake");
+        toggle_standby_awake(1'b1);
+        drop_request();
+        wake_and_settle(STANDBY_CYCLES);
+
+        // Leave standby while awake, then wake at once from power-down
+        toggle_standby_awake(1'b0);
+        drop_request();
+        wake_and_settle(WAKE_CYCLES);
+        drop_request();
+
+        // Lower standby on the edge before pd_n rises
+        // The core then stops for one cycle, which the count has not yet
+        // seen on the edge where pd_n rises.
+        $display("ctrl: standby lowered on the edge before pd_n rises");
+        set_standby_mode(1'b1);
+        repeat (CORE_CYCLES + 8) @(negedge clk);
+        fork
+            wake_and_settle(WAKE_CYCLES);
+            begin : lower_standby
+                real fell;
+                repeat (2) @(negedge clk);
+                standby_mode = 1'b0;
+                @(negedge standby) fell = $realtime;
+                @(posedge pd_n) check($realtime - fell > PERIOD - 0.01 && $realtime - fell < PERIOD + 0.01,
+                                      $sformatf("standby fell %0.2f ns before pd_n rose", $realtime - fell));
+            end
+        join
+        drop_request();
+
+        // Load a code on the edge where pd_n rises from standby
+        $display("ctrl: trim loaded on the edge where pd_n rises");
+        set_standby_mode(1'b1);
+        repeat (CORE_CYCLES + 8) @(negedge clk);
+        fork
+            wake_and_settle(WAKE_CYCLES);
+            begin : load_on_rise
+                real changed, rose;
+                repeat (3) @(negedge clk);
+                trim_value = 5'd5;
+                trim_load = 1'b1;
+                fork
+                    @(trim) changed = $realtime;
+                    @(posedge pd_n) rose = $realtime;
+                join
+                @(negedge clk) trim_load = 1'b0;
+                check(changed == rose, $sformatf("trim changed %0.2f ns from the rise of pd_n", changed - rose));
+            end
+        join
+        drop_request();
+        set_standby_mode(1'b0);
 
         $display("failures = %0d", failures);
         $finish;

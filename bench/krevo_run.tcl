@@ -94,6 +94,7 @@ proc krevo::run::deck {file} {
 .include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 $top
 .include $root/bench/krevo_tb.spice
+.include $root/build/bench/krevo_split.spice
 .option method=gear reltol=1e-4
 
 .param code=16 supply=1.2 digital=1.2 testen=0
@@ -109,7 +110,8 @@ Vt2 t2 0 {bit2*digital}
 Vt1 t1 0 {bit1*digital}
 Vt0 t0 0 {bit0*digital}
 Vten ten_in 0 {testen*digital}
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in $testbench
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in $testbench
 .end"
     close $channel
 }

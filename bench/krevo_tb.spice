@@ -3,13 +3,14 @@
 * The macro's vdd pin is fed through the ammeter vidd. Source loads hang from
 * vsup, the supply side of the ammeter, so the sourced current is counted in
 * idd and returns to vsup without passing the supply source itself.
-.subckt krevo_fixture vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in
-+ vdd pd_n trim4 trim3 trim2 trim1 trim0 test_en
+.subckt krevo_fixture vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in
++ vdd pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
 + isink0 isink1 isink2 isink3 isource0 isource1 itest
 Vidd vsup vdd 0
 
 * digital pins through kit buffers on vddd
 Xbuf_pd pd_n pdn_in vddd 0 sg13g2_buf_1
+Xbuf_sb standby sb_in vddd 0 sg13g2_buf_1
 Xbuf_t4 trim4 t4 vddd 0 sg13g2_buf_1
 Xbuf_t3 trim3 t3 vddd 0 sg13g2_buf_1
 Xbuf_t2 trim2 t2 vddd 0 sg13g2_buf_1
@@ -48,32 +49,20 @@ Vhold_source vsup hold_source 0.5
 .ends krevo_fixture
 
 * the macro in the fixture
-.subckt krevo_tb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in
-Xfix vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in vdd pd_n trim4 trim3 trim2 trim1 trim0 test_en
+.subckt krevo_tb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in
+Xfix vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in vdd pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_fixture
-Xdut vdd 0 pd_n trim4 trim3 trim2 trim1 trim0 test_en
+Xdut vdd 0 pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_bias
 .ends krevo_tb
 
-* The leaves wired as the top wires them, with ammeters in the array pin
-* (the core current) and in the injector pin. A drawn top is flat and keeps
-* no device of its own to probe, so the startup bench reads these instead.
-.subckt krevo_split vdd vss pd_n trim4 trim3 trim2 trim1 trim0 test_en
-+ isink0 isink1 isink2 isink3 isource0 isource1 itest
-Xinputs vdd vss pd_n test_en pd pd_b ten ten_b krevo_inputs
-Xcore vdd vss vpg vpg vng rs pd pd_b krevo_core
-Vcore rs rs_array 0
-Xrtrim rs_array vdd vss trim4 trim3 trim2 trim1 trim0 pd_b krevo_rtrim
-Xstartup vdd vss inj vng pd krevo_startup
-Vinj inj vpg 0
-Xcasgen vdd vss vpg vng vbn vcn vbp vcp pd pd_b krevo_casgen
-Xbank vdd vss vbn vcn vbp vcp ten ten_b pd pd_b
-+ isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_bank
-.ends krevo_split
-
-.subckt krevo_tb_split vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in
-Xfix vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in vdd pd_n trim4 trim3 trim2 trim1 trim0 test_en
+* The top with ammeters in the array pin (the core current) and in the
+* injector pin, written by bench/split.tcl into build/bench. A drawn top is
+* flat and keeps no device of its own to probe, so the startup bench reads
+* these instead. Decks that use it include build/bench/krevo_split.spice.
+.subckt krevo_tb_split vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in
+Xfix vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in vdd pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_fixture
-Xdut vdd 0 pd_n trim4 trim3 trim2 trim1 trim0 test_en
+Xdut vdd 0 pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_split
 .ends krevo_tb_split

@@ -2,11 +2,13 @@ Krevo core loop gain
 * The default solver, since KLU missed this deck's operating point on the
 * schematic at slow
 .option method=gear reltol=1e-4 sparse
+.include $ROOT/build/bench/krevo_split.spice
 
 * The loop is broken at the gate of the core's wide device (vpgm), which is
-* closed at DC by a 1 GH choke and driven in AC through 1 F. The other leaves
-* load vpg and vng as they do in the macro, and pd_n and the trim bits come
-* through kit buffers on vddd.
+* closed at DC by a 1 GH choke and driven in AC through 1 F. krevo_loop, from
+* build/bench/krevo_split.spice, is the top with vpgm and vpg on ports of
+* their own, so the other leaves load vpg and vng as they do in the macro.
+* pd_n and the trim bits come through kit buffers on vddd, standby is low.
 Vsup vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Xbuf_pd pd_n vddd vddd 0 sg13g2_buf_1
@@ -16,14 +18,10 @@ Xbuf_t2 trim2 0 vddd 0 sg13g2_buf_1
 Xbuf_t1 trim1 0 vddd 0 sg13g2_buf_1
 Xbuf_t0 trim0 0 vddd 0 sg13g2_buf_1
 Xbuf_te test_en 0 vddd 0 sg13g2_buf_1
+Xbuf_sb standby 0 vddd 0 sg13g2_buf_1
 
-Xinputs vdd 0 pd_n test_en pd pd_b ten ten_b krevo_inputs
-Xcore vdd 0 vpg vpgm vng rs pd pd_b krevo_core
-Xrtrim rs vdd 0 trim4 trim3 trim2 trim1 trim0 pd_b krevo_rtrim
-Xstartup vdd 0 vpg vng pd krevo_startup
-Xcasgen vdd 0 vpg vng vbn vcn vbp vcp pd pd_b krevo_casgen
-Xbank vdd 0 vbn vcn vbp vcp ten ten_b pd pd_b
-+ sink0 sink1 sink2 sink3 source0 source1 test krevo_bank
+Xloop vdd 0 pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
++ sink0 sink1 sink2 sink3 source0 source1 test vpgm vpg krevo_loop
 Vsink sink0 0 0.5
 Rsink1 sink1 sink0 1k
 Rsink2 sink2 sink0 1k

@@ -15,62 +15,100 @@ set outputs $krevo::run::outputs
 set check_points {{1.14 0} {1.14 60} {1.26 0} {1.26 60}}
 set code_points {{7 1.14 60} {13 1.26 0} {22 1.14 0} {31 1.26 60}}
 
-# Run the wake-up of the whole macro at code 16 and return the settle time
+# Run a transient of the whole macro and return the figures it prints
 # The top is simulated as one cell, with its wiring, since the split leaves
-# would miss the wiring capacitance that the wake time depends on.
-proc wake_time {} {
+# would miss the wiring capacitance that the wake time depends on. The
+# sparse solver is used, as in the wakeup bench.
+proc transient {name sources measure names} {
     global root work
     set top [krevo::run::top_include]
-    set deck [file join $work wake.sp]
+    set deck [file join $work $name.sp]
     set channel [open $deck w]
-    puts $channel "Krevo model wake time
+    puts $channel "Krevo model $name
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 $top
 .include $root/bench/krevo_tb.spice
-.option method=gear
+.option method=gear sparse
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
-Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
-Vt4 t4 0 {vddd}
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+$sources
 Vten ten_in 0 0
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
 + i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
-tran 1n 5u 0 10n
-linearize
-let late = 0
-foreach pin visink0 visink1 visink2 visink3 visource0 visource1
-  let current = i(v.xtb.xfix.\$pin)
-  let final = current\[length(current) - 11\]
-  let last = vecmax((abs(current/final - 1) gt 0.01)*time)
-  if last > late
-    let late = last
-  end
-end
-let wake_ns = (late - 0.5001e-6)*1e9
-print wake_ns
+$measure
 .endc
 .end"
     close $channel
-    puts "model: wake-up transient at code 16"
-    if {[catch {exec ngspice -b $deck > [file join $work wake.log] 2>@1} message]} {
-        error "the wake-up transient failed: $message"
+    puts "model: $name transient"
+    if {[catch {exec ngspice -b $deck > [file join $work $name.log] 2>@1} message]} {
+        error "the $name transient failed: $message"
     }
-    set channel [open [file join $work wake.log]]
+    set channel [open [file join $work $name.log]]
     set text [read $channel]
     close $channel
     set failure [krevo::run::failure $text]
     if {$failure ne {}} {
-        error "the wake-up transient failed: $failure"
+        error "the $name transient failed: $failure"
     }
-    return [dict get [krevo::run::figures $text wake_ns] wake_ns]
+    return [krevo::run::figures $text $names]
+}
+
+# Write the measure of the last time that an output lies outside 1% of its
+# value at the window's end, from the release at start to the end at stop
+proc settle_measure {name start stop} {
+    return "let late = 0
+foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+  let current = i(v.xtb.xfix.\$pin)
+  meas tran final find i(v.xtb.xfix.\$pin) at=$stop
+  let last = vecmax((abs(current/final - 1) gt 0.01)*(time ge $start)*(time le $stop)*time)
+  if last > late
+    let late = last
+  end
+end
+let $name = (late - $start)*1e9
+print $name"
+}
+
+# Run the cold wake-up at code 16 with pd_n from a source, and return the
+# settle time
+proc wake_time {} {
+    set sources "Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+Vsb sb_in 0 0
+Vt4 t4 0 {vddd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0"
+    set measure "tran 1n 5u 0 10n
+linearize
+[settle_measure wake_ns 0.5001e-6 4.99e-6]"
+    return [dict get [transient wake $sources $measure wake_ns] wake_ns]
+}
+
+# Run wake-ups from standby at codes 16, 0 and 31 and return their settle
+# times. standby rises at 0.5 us, and each code is set in standby at least
+# 2 us before its wake-up, so the core has settled on it.
+proc standby_times {} {
+    set sources "Vpdn pdn_in 0 pwl(0 0 3u 0 3.0002u {vddd} 5u {vddd} 5.0002u 0
++ 7.2u 0 7.2002u {vddd} 9.2u {vddd} 9.2002u 0 11.4u 0 11.4002u {vddd})
+Vsb sb_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+Vt4 t4 0 pwl(0 {vddd} 5.1u {vddd} 5.1002u 0)
+Vt3 t3 0 pwl(0 0 9.3u 0 9.3002u {vddd})
+Vt2 t2 0 pwl(0 0 9.3u 0 9.3002u {vddd})
+Vt1 t1 0 pwl(0 0 9.3u 0 9.3002u {vddd})
+Vt0 t0 0 pwl(0 0 9.3u 0 9.3002u {vddd})"
+    set measure "tran 1n 13.4u 0 10n
+linearize
+[settle_measure standby16_ns 3.0001e-6 4.99e-6]
+[settle_measure standby0_ns 7.2001e-6 9.19e-6]
+[settle_measure standby31_ns 11.4001e-6 13.39e-6]"
+    set figures [transient standby $sources $measure {standby16_ns standby0_ns standby31_ns}]
+    return [dict create 16 [dict get $figures standby16_ns] 0 [dict get $figures standby0_ns] \
+        31 [dict get $figures standby31_ns]]
 }
 
 # Compare the model with the transistors at a list of points
@@ -116,8 +154,9 @@ try {
             $code $supply $temperature [dict get $entry core_ua] [dict get $entry itest]]
     }
 
-    # Fit and write the parameters
-    set parameters [krevo::model::fit $table [wake_time]]
+    # Fit and write the parameters, with both wake times at code 16
+    set standby [standby_times]
+    set parameters [krevo::model::fit $table [wake_time] [dict get $standby 16]]
     set file [file join $work krevo_bias.par]
     krevo::model::write_parameters $file $parameters \
         "Krevo model parameters at the $corner corner, fitted by bench/model.tcl\non the transistors of the macro, \"make model-params\" copies them into model/"
@@ -153,9 +192,27 @@ try {
     set code_worst [compare $file codes [lmap point $code_points {list [lindex $point 0] {*}$point}]]
     krevo::run::stop
 
+    # Compare the model's standby wake-ups with the transistors' at the
+    # codes that the fit did not use
+    set model_wakes [krevo::model::wakes $file {{0 1} {31 1}} $work]
+    set standby_worst 0.0
+    foreach code {0 31} {
+        set model_time [dict get $model_wakes "$code 1"]
+        set transistor_time [dict get $standby $code]
+        if {!($transistor_time > 0.0)} {
+            error "the transistors' standby wake-up at code $code is $transistor_time ns"
+        }
+        set difference [expr {abs($model_time - $transistor_time) / $transistor_time * 100.0}]
+        puts [format "model: standby wake-up at code %2d, model %.1f ns against transistors %.1f ns, %.2f %%" \
+            $code $model_time $transistor_time $difference]
+        set standby_worst [expr {max($standby_worst, $difference)}]
+    }
+
     puts "transistor_code = $transistor_code"
     puts "model_code = $model_code"
     puts [format "wake_ns = %.2f" [dict get $parameters wake_ns]]
+    puts [format "standby_wake_ns = %.2f" [dict get $parameters standby_wake_ns]]
+    puts [format "standby_agree_pct = %.4f" $standby_worst]
     puts [format "trim_dnl_lsb = %.4f" [krevo::model::trim_dnl $parameters]]
     puts [format "agree_pct = %.4f" $worst]
     puts [format "code_agree_pct = %.4f" $code_worst]

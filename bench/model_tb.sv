@@ -7,48 +7,89 @@ module model_tb;
     real        vdd = 1.2;
     real        temp = 27.0;
     logic       pd_n = 1'b0;
+    logic       standby = 1'b0;
     logic [4:0] trim = 5'd16;
     logic       test_en = 1'b1;
     real        isink0, isink1, isink2, isink3, isource0, isource1, itest;
 
     krevo_bias dut (
-        .vdd(vdd), .temp(temp), .pd_n(pd_n), .trim(trim), .test_en(test_en),
+        .vdd(vdd), .temp(temp), .pd_n(pd_n), .standby(standby), .trim(trim), .test_en(test_en),
         .isink0(isink0), .isink1(isink1), .isink2(isink2), .isink3(isink3),
         .isource0(isource0), .isource1(isource1), .itest(itest)
     );
 
-    // Read each point as "code vdd temp" and print the outputs in uA
+    // Read each point as "code vdd temp" and print the outputs in uA, then
+    // each wake as "code standby" and print the wake time in ns
     initial begin : run_points
         string path, line;
-        int file, code, fields, count;
-        real supply, celsius;
+        int file, code, flag, fields, count;
+        real supply, celsius, released;
+        bit any;
 
-        if (!$value$plusargs("points=%s", path)) $fatal(1, "model_tb: no +points=FILE");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "model_tb: cannot open %s", path);
-
-        // Wake the model once, well past its wake time
-        #10 pd_n = 1'b1;
-        #20000;
-
+        any = 1'b0;
         count = 0;
-        while (!$feof(file)) begin
-            line = "";
-            if ($fgets(line, file) == 0) break;
-            fields = $sscanf(line, "%d %f %f", code, supply, celsius);
-            if (fields <= 0) continue;
-            if (fields != 3 || code < 0 || code > 31) $fatal(1, "model_tb: bad point \"%s\"", line);
-            trim = code[4:0];
-            vdd = supply;
-            temp = celsius;
-            #10;
-            $display("point %0d %.4f %.2f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", code, supply, celsius,
-                     isink0 * 1e6, isink1 * 1e6, isink2 * 1e6, isink3 * 1e6,
-                     isource0 * 1e6, isource1 * 1e6, itest * 1e6);
-            count++;
+        if ($value$plusargs("points=%s", path)) begin
+            any = 1'b1;
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "model_tb: cannot open %s", path);
+
+            // Wake the model once, well past its wake time
+            #10 pd_n = 1'b1;
+            #20000;
+
+            while (!$feof(file)) begin
+                line = "";
+                if ($fgets(line, file) == 0) break;
+                fields = $sscanf(line, "%d %f %f", code, supply, celsius);
+                if (fields <= 0) continue;
+                if (fields != 3 || code < 0 || code > 31) $fatal(1, "model_tb: bad point \"%s\"", line);
+                trim = code[4:0];
+                vdd = supply;
+                temp = celsius;
+                #10;
+                $display("point %0d %.4f %.2f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", code, supply, celsius,
+                         isink0 * 1e6, isink1 * 1e6, isink2 * 1e6, isink3 * 1e6,
+                         isource0 * 1e6, isource1 * 1e6, itest * 1e6);
+                count++;
+            end
+            $fclose(file);
         end
-        $fclose(file);
-        if (count == 0) $fatal(1, "model_tb: %s holds no point", path);
+
+        if ($value$plusargs("wakes=%s", path)) begin
+            any = 1'b1;
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "model_tb: cannot open %s", path);
+            vdd = 1.2;
+            temp = 27.0;
+            while (!$feof(file)) begin
+                line = "";
+                if ($fgets(line, file) == 0) break;
+                fields = $sscanf(line, "%d %d", code, flag);
+                if (fields <= 0) continue;
+                if (fields != 2 || code < 0 || code > 31 || flag < 0 || flag > 1)
+                    $fatal(1, "model_tb: bad wake \"%s\"", line);
+
+                // Sleep long enough for any core to settle, then wake
+                pd_n = 1'b0;
+                trim = code[4:0];
+                standby = flag[0];
+                #20000;
+                pd_n = 1'b1;
+                released = $realtime;
+                fork : wait_wake
+                    wait (isink0 != 0.0);
+                    #20000;
+                join_any
+                disable wait_wake;
+                if (isink0 == 0.0) $fatal(1, "model_tb: no wake within 20 us at code %0d", code);
+                $display("wake %0d %0d %.3f", code, flag, $realtime - released);
+                count++;
+            end
+            $fclose(file);
+        end
+
+        if (!any) $fatal(1, "model_tb: no +points=FILE or +wakes=FILE");
+        if (count == 0) $fatal(1, "model_tb: the files hold no point");
         $display("model_tb: %0d points", count);
         $finish;
     end

@@ -18,7 +18,8 @@ Bt1 t1 0 v={bit1}*v(vddd)
 Bt0 t0 0 v={bit0}*v(vddd)
 Vten ten_in 0 0
 
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)

@@ -1,5 +1,6 @@
 Krevo start-up on supply ramps
 .include $ROOT/bench/krevo_tb.spice
+.include $ROOT/build/bench/krevo_split.spice
 * Gear at the default reltol, as in the wakeup bench
 .option method=gear
 
@@ -17,9 +18,12 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Vten ten_in 0 0
 
-* The leaves are wired as the top wires them, with ammeters in the array
-* pin (core current) and the injector pin.
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb_split
+* standby low, so pd_n alone enables the macro
+Vsb sb_in 0 0
+
+* The top with ammeters in the array pin (core current) and the injector
+* pin, from build/bench/krevo_split.spice
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb_split
 
 .control
 

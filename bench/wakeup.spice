@@ -2,8 +2,10 @@ Krevo wake-up from power-down, pd_n from the controller
 .include $ROOT/netlist/krevo_bias.spice
 .include $ROOT/bench/krevo_tb.spice
 * Gear at the default reltol: 1e-4 moved the settle time by under 2 ns at
-* tt and took seven times as long on the extracted macro
-.option method=gear
+* tt and took seven times as long on the extracted macro. KLU needed about
+* 25 Newton iterations a time point at tt on the extracted macro and did not
+* finish in 30 minutes, where the sparse solver ran the same deck in 62 s.
+.option method=gear sparse
 
 Vsup vsup 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -30,6 +32,7 @@ Vv2 v2 0 pwl(0 0 11.45u 0 11.4502u {vddd})
 Vv1 v1 0 pwl(0 0 11.45u 0 11.4502u {vddd})
 Vv0 v0 0 pwl(0 0 11.45u 0 11.4502u {vddd})
 Vmode mode 0 0
+Vsmode smode 0 0
 
 * 32 MHz reference as a digital oscillator. An analog clock's 200 ps edges
 * made the transient take four times as long, and the controller reads its
@@ -39,17 +42,17 @@ Aclock rate d_clk reference
 .model reference d_osc(cntl_array=[0 1] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0)
 
 * Controller in Icarus, bridged at half of vddd
-Aread [rst_n wake load v4 v3 v2 v1 v0 mode]
-+ [d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode] read_bridge
-Actrl [d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode]
-+ [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten] controller
-Adrive [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten]
-+ [pdn_in ready t4 t3 t2 t1 t0 ten_in] drive_bridge
+Aread [rst_n wake load v4 v3 v2 v1 v0 mode smode]
++ [d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode d_smode] read_bridge
+Actrl [d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode d_smode]
++ [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb] controller
+Adrive [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb]
++ [pdn_in ready t4 t3 t2 t1 t0 ten_in sb_in] drive_bridge
 .model read_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/krevo_ctrl.vvp"]
 .model drive_bridge dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=0.2n t_fall=0.2n)
 
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)

@@ -5,8 +5,9 @@ cd $root
 set out [file join build crossings]
 file mkdir $out
 
-# Each block's shortest bench: the outputs, start-up, the loop, the trim switch
-set benches {bias startup loop switch}
+# Each block's shortest bench: the outputs, start-up, the loop, the trim
+# switch, the wake-up from deep power-down and from standby
+set benches {bias startup loop switch wakeup standby}
 
 # Temperature, supply and digital-supply crossings on the macro's corners,
 # then the process crossings of their own configuration
@@ -21,21 +22,85 @@ set crossings {
     sf             crossings/krevo_crossings.toml sf {}
     fs             crossings/krevo_crossings.toml fs {}
 }
-if {[llength $argv] > 0} {
-    set benches $argv
+
+# Take the benches from the command line, and the number of runs at once
+# from -jobs (default: one for each core)
+set jobs [exec nproc]
+set chosen {}
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    if {[lindex $argv $k] eq "-jobs"} {
+        set jobs [lindex $argv [incr k]]
+    } else {
+        lappend chosen [lindex $argv $k]
+    }
+}
+if {[llength $chosen] > 0} {
+    set benches $chosen
 }
 
-# Run every bench at every crossing and keep each row's verdict
+# Queue every bench at every crossing, each in a run folder of its own
+set queue {}
+foreach {crossing config corner options} $crossings {
+    foreach bench $benches {
+        lappend queue [list $crossing $bench $config $corner $options]
+    }
+}
+
+# Start a run in the background and note its log
+proc start {item} {
+    global out running
+    lassign $item crossing bench config corner options
+    set log [file join $out $crossing.$bench.log]
+    set folder [file join $out runs $crossing.$bench]
+    file delete -force $folder
+    set command [list signoff sim $config $bench --corner $corner {*}$options --out $folder]
+    puts "crossings: $bench at $crossing"
+    set pipe [open |[concat $command [list > $log 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list finish $pipe $item]
+    dict set running $pipe $item
+}
+
+# Close a finished run and start the next one
+proc finish {pipe item} {
+    global running queue done out
+    if {![eof $pipe]} {
+        read $pipe
+        return
+    }
+    fconfigure $pipe -blocking 1
+    lassign $item crossing bench
+    if {[catch {close $pipe}]} {
+        puts "crossings: $bench at $crossing stopped, see [file join $out $crossing.$bench.log]"
+    } else {
+        puts "crossings: $bench at $crossing done"
+    }
+    dict unset running $pipe
+    if {[llength $queue] > 0} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    if {[dict size $running] == 0} {
+        set done 1
+    }
+}
+
+set running [dict create]
+set total [llength $queue]
+while {[dict size $running] < $jobs && [llength $queue] > 0} {
+    start [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+}
+if {$total > 0} {
+    vwait done
+}
+
+# Keep each row's verdict, in the order of the crossings and benches
 set summary [open [file join $out summary.txt] w]
 set failed 0
 foreach {crossing config corner options} $crossings {
     foreach bench $benches {
         set log [file join $out $crossing.$bench.log]
-        puts "crossings: $bench at $crossing"
-        set command [list signoff sim $config $bench --corner $corner {*}$options]
-        if {[catch {exec {*}$command > $log 2>@1}]} {
-            puts "crossings: $bench at $crossing stopped, see $log"
-        }
         set channel [open $log r]
         set text [string map {", row " "\nrow "} [read $channel]]
         close $channel
@@ -53,7 +118,6 @@ foreach {crossing config corner options} $crossings {
             puts $summary "$crossing\t$bench\t-\tno row was judged, see $log"
             incr failed
         }
-        flush $summary
     }
 }
 close $summary

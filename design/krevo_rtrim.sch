@@ -598,9 +598,14 @@ C {lab_pin.sym} 2320 1870 0 1 {name=l418 lab=vdd}
 C {lab_pin.sym} 2280 1900 0 0 {name=l419 lab=pd_b}
 C {lab_pin.sym} 2320 1930 0 1 {name=l420 lab=h0}
 C {lab_pin.sym} 2320 1900 0 1 {name=l421 lab=vdd}
-T {level shifter foot, open in power-down} 2500 2020 0 0 0.2 0.2 {}
+T {level shifter foot, open and pulled to vdd in power-down} 2500 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2300 0 0 {name=MLF l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 2270 0 1 {name=l422 lab=foot}
 C {lab_pin.sym} 2480 2300 0 0 {name=l423 lab=pd_b}
 C {lab_pin.sym} 2520 2330 0 1 {name=l424 lab=vss}
 C {lab_pin.sym} 2520 2300 0 1 {name=l425 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2100 0 0 {name=MLFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2070 0 1 {name=l426 lab=vdd}
+C {lab_pin.sym} 2480 2100 0 0 {name=l427 lab=pd_b}
+C {lab_pin.sym} 2520 2130 0 1 {name=l428 lab=foot}
+C {lab_pin.sym} 2520 2100 0 1 {name=l429 lab=vdd}

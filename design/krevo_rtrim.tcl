@@ -118,7 +118,9 @@ resistor RD1 100 $y vdd vdd
 # below vdd, when the bit is high. Every pull-down returns through the foot,
 # which opens in power-down, so no level shifter conducts there. Both latch
 # nodes are then held at vdd, which opens every switch, because a latch node
-# left floating stopped the simulator at the release.
+# left floating stopped the simulator at the release. The foot itself is
+# pulled to vdd as well: left floating, it held the transient at steps
+# below 1 ps at ss MOS with rsil bcs.
 set x 0
 incr y 400
 emit "T {level shifters: g<bit> is low, and the switch on, while trim<bit> is high} $x [expr {$y - 180}] 0 0 0.2 0.2 {}"
@@ -133,8 +135,9 @@ foreach bit {4 3 2 1 0} {
     mos pmos MLH${bit}P [expr {$x + 300}] [expr {$y - 300}] {0.3u 0.13u 1} h$bit pd_b vdd vdd
     incr x 500
 }
-emit "T {level shifter foot, open in power-down} $x [expr {$y - 180}] 0 0 0.2 0.2 {}"
+emit "T {level shifter foot, open and pulled to vdd in power-down} $x [expr {$y - 180}] 0 0 0.2 0.2 {}"
 mos nmos MLF $x [expr {$y + 100}] {2u 0.13u 2} foot pd_b vss vss
+mos pmos MLFP $x [expr {$y - 100}] {0.3u 0.13u 1} foot pd_b vdd vdd
 
 set channel [open $output w]
 puts $channel [join $lines \n]

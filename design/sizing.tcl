@@ -13,16 +13,17 @@ scaled krevo_casgen MNK nmos -of {krevo_core MN4} -count 0.5 -id 5u -vds 0.3
 scaled krevo_casgen MNP nmos -of {krevo_core MN4} -count 0.25 -id 2.5u -vds 0.3
 scaled krevo_startup MS nmos -of {krevo_core MN4} -count 0.25 -id 2.5u -vds 0.2
 
-# vpd mirror into the vbn diode, and the vpg copy into the vcn diode
+# vpd mirror into the vbn and vcn diodes, and the half vpg copy into the vcnk diode
 device krevo_casgen {MPA0 MPA1 MPA2 MPA3} pmos -gmid 10 -id 10u -l 2u -vds 0.5
 scaled krevo_casgen MPD pmos -of MPA0 -count 0.5 -id 5u -vds 0.7
-scaled krevo_casgen MPB pmos -of {krevo_core MP1} -count 1 -id 10u -vds 0.5
+scaled krevo_casgen MPE pmos -of MPA0 -count 0.5 -id 5u -vds 0.6
+scaled krevo_casgen MPB pmos -of {krevo_core MP1} -count 0.5 -id 5u -vds 0.5
 device krevo_casgen MPAC pmos -gmid 11.5 -id 40u -l 1u -vds 0.3 -vsb 0.3
-device krevo_casgen MPBC pmos -gmid 11.5 -id 10u -l 1u -vds 0.3 -vsb 0.3
+device krevo_casgen MPBC pmos -gmid 11.5 -id 5u -l 1u -vds 0.3 -vsb 0.3
 device krevo_casgen MNKC nmos -gmid 20 -id 5u -l 1u -vds 0.3 -vsb 0.3
 
-# vcn and vcp diodes, set for about 0.3 V across the mirror devices
-device krevo_casgen MNV nmos -gmid 4.5 -id 10u -l 4u -vds 0.65
+# vcnk, vcn and vcp diodes, set for about 0.3 V across the mirror devices
+device krevo_casgen {MNV MNW} nmos -gmid 4.5 -id 5u -l 4u -vds 0.65
 device krevo_casgen MPV pmos -gmid 4.3 -id 2.5u -l 2u -vds 0.8
 
 # vbn diode at 4x, the vbp pull at 2x, both in output units

@@ -74,7 +74,8 @@ Vten ten_in 0 0
 # Output current against temperature, code 16, 1.2 V
 simulate current_temperature "Vsup vsup 0 1.2
 $drive
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0)
 dc temp -40 85 5
@@ -90,7 +91,8 @@ plot '$work/current_temperature.dat' using 1:2 with lines lw 2 title 'isink0', '
 set supplyBody "Vsup vsup 0 1.2
 Vtie vsup vddd 0
 [string map {{Vddd vddd 0 1.2} {}} $drive]
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0)
 "
@@ -124,7 +126,8 @@ Adrive \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten\] \[pdn_in ready t4 t3 t2
 .model read_bridge adc_bridge(in_low=0.6 in_high=0.6)
 .model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/ctrl/krevo_ctrl.vvp\"\]
 .model drive_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=0.2n t_fall=0.2n)
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0) v(wake) v(xtb.pd_n) v(ready)
 tran 1n 3.5u 0 10n
@@ -160,7 +163,8 @@ Vt2 t2 0 {(floor(code/4)-2*floor(code/8))*1.2}
 Vt1 t1 0 {(floor(code/2)-2*floor(code/4))*1.2}
 Vt0 t0 0 {(code-2*floor(code/2))*1.2}
 Vten ten_in 0 1.2
-Xtb vsup vddd pdn_in t4 t3 t2 t1 t0 ten_in krevo_tb
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 echo > $work/trim_codes.dat

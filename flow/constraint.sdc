@@ -24,12 +24,12 @@ set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # Budget the synchronous ports
-# trim_load, trim_value and test_mode come from registers in the radio's
-# 32 MHz domain, and ready goes back to it. pd_n, trim and test_en drive the
-# bias macro's static pins and take the same budget.
+# trim_load, trim_value, test_mode and standby_mode come from registers in
+# the radio's 32 MHz domain, and ready goes back to it. pd_n, trim, test_en
+# and standby drive the bias macro's static pins and take the same budget.
 set period [get_property [get_clocks clk] period]
 set budget [expr {0.2 * $period}]
-set synchronous [get_ports {trim_load trim_value[*] test_mode}]
+set synchronous [get_ports {trim_load trim_value[*] test_mode standby_mode}]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max $budget $synchronous
 set_input_delay {*}$outside -min 0 $synchronous

@@ -423,7 +423,7 @@ foreach bit {4 3 2 1 0} {
         p [list [island_of MLI${bit}P] [island_of MLA${bit}P] [island_of MLB${bit}P] [island_of MLG${bit}P] [island_of MLH${bit}P]] \
         risers [list trim$bit tb$bit g$bit h$bit]]
 }
-lappend groups [dict create n [list [island_of MLF]] p {} risers {pd_b}]
+lappend groups [dict create n [list [island_of MLF]] p [list [island_of MLFP]] risers {pd_b foot}]
 
 # Check that every device is drawn
 set drawn {MS0 MS1 MS2 MS3 MS4}

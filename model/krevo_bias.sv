@@ -8,6 +8,7 @@ module krevo_bias #(
     input  real        vdd,
     input  real        temp,
     input  logic       pd_n,
+    input  logic       standby,
     input  logic [4:0] trim,
     input  logic       test_en,
     output real        isink0,
@@ -25,13 +26,25 @@ module krevo_bias #(
     localparam int  BITS     = 5;
 
     // Parameters from the fit, read once at time 0
-    localparam int PARAMETERS = 2 + BITS + 5 * OUTPUTS;
+    localparam int CORE_UA         = 0;
+    localparam int WAKE_NS         = 1;
+    localparam int STANDBY_WAKE_NS = 2;
+    localparam int TRIM_G          = 3;
+    localparam int PER_OUTPUT      = TRIM_G + BITS;
+    localparam int PARAMETERS      = PER_OUTPUT + 5 * OUTPUTS;
     real  value [0:PARAMETERS-1];
     logic loaded = 1'b0;
 
-    int wake_generation = 0;
-    int wake_token = -1;
-    logic settled;
+    logic       core_on = 1'b0;
+    logic [4:0] core_code;
+    real        core_start = 0.0;
+    logic       core_settled;
+    real        wake_delay;
+    real        wake_start = -1.0;
+    int         wake_generation = 0;
+    int         wake_token = -1;
+    logic       woken = 1'b0;
+    logic       settled;
 
     // Output order of every per-output table
     function automatic string output_name(input int k);
@@ -48,20 +61,23 @@ module krevo_bias #(
 
     // Name of each parameter, in the order of the value table
     function automatic string parameter_name(input int index);
-        if (index == 0) return "core_ua";
-        if (index == 1) return "wake_ns";
-        if (index < 2 + BITS) return $sformatf("trim_g%0d", index - 2);
-        case ((index - 2 - BITS) / OUTPUTS)
-            0: return {"ratio_", output_name((index - 2 - BITS) % OUTPUTS)};
-            1: return {"supply1_", output_name((index - 2 - BITS) % OUTPUTS)};
-            2: return {"supply2_", output_name((index - 2 - BITS) % OUTPUTS)};
-            3: return {"temp1_", output_name((index - 2 - BITS) % OUTPUTS)};
-            default: return {"temp2_", output_name((index - 2 - BITS) % OUTPUTS)};
+        string name;
+        if (index == CORE_UA) return "core_ua";
+        if (index == WAKE_NS) return "wake_ns";
+        if (index == STANDBY_WAKE_NS) return "standby_wake_ns";
+        if (index < PER_OUTPUT) return $sformatf("trim_g%0d", index - TRIM_G);
+        name = output_name((index - PER_OUTPUT) % OUTPUTS);
+        case ((index - PER_OUTPUT) / OUTPUTS)
+            0: return {"ratio_", name};
+            1: return {"supply1_", name};
+            2: return {"supply2_", name};
+            3: return {"temp1_", name};
+            default: return {"temp2_", name};
         endcase
     endfunction
 
     function automatic real per_output(input int table_index, input int k);
-        return value[2 + BITS + table_index * OUTPUTS + k];
+        return value[PER_OUTPUT + table_index * OUTPUTS + k];
     endfunction
 
     // Core current against code
@@ -71,9 +87,9 @@ module krevo_bias #(
         real removed;
         removed = 0.0;
         for (int b = 0; b < BITS; b++) begin
-            if (code[b]) removed = removed + value[2 + b];
+            if (code[b]) removed = removed + value[TRIM_G + b];
         end
-        return value[0] / (1.0 - removed);
+        return value[CORE_UA] / (1.0 - removed);
     endfunction
 
     // Output current in amperes
@@ -87,11 +103,15 @@ module krevo_bias #(
             * (1.0 + per_output(3, k) * dt + per_output(4, k) * dt * dt) * 1e-6;
     endfunction
 
-    // Wake time against code
-    // The fit measures the wake time at code 16, and it scales as the inverse
-    // of the core current, which charges the bias lines.
+    // Wake times against code
+    // The fit measures both wake times at code 16, and they scale as the
+    // inverse of the core current, which charges the bias lines.
     function automatic real wake_time(input logic [4:0] code);
-        return value[1] * core_current(5'd16) / core_current(code);
+        return value[WAKE_NS] * core_current(5'd16) / core_current(code);
+    endfunction
+
+    function automatic real standby_wake_time(input logic [4:0] code);
+        return value[STANDBY_WAKE_NS] * core_current(5'd16) / core_current(code);
     endfunction
 
     // Read one "name value" file, stopping on any missing, repeated, unknown
@@ -142,22 +162,46 @@ module krevo_bias #(
         end
         if (given != PARAMETERS)
             $fatal(1, "krevo_bias: %s gives %0d of the %0d parameters", path, given, PARAMETERS);
-        if (!(value[0] > 0.0) || !(value[1] > 0.0))
-            $fatal(1, "krevo_bias: %s needs a positive core_ua and wake_ns", path);
+        if (!(value[CORE_UA] > 0.0) || !(value[WAKE_NS] > 0.0) || !(value[STANDBY_WAKE_NS] > 0.0))
+            $fatal(1, "krevo_bias: %s needs a positive core_ua, wake_ns and standby_wake_ns", path);
         loaded = 1'b1;
     end
 
-    // Wake-up after pd_n rises, power-down at once when it falls
-    // Each change of pd_n starts a new generation, and the delayed token of
-    // an older one no longer matches, so an aborted wake never completes.
-    always @(pd_n or loaded) begin
-        wake_generation = wake_generation + 1;
-        if (pd_n === 1'b1 && loaded) begin
-            wake_token <= #(wake_time(trim)) wake_generation;
+    // Core settling and wake-up
+    // Only the delayed token of the current generation sets woken, so an
+    // aborted wake never completes. pd_n, standby and trim can change at one
+    // instant in any order, so the wake is decided again on every event at
+    // the instant pd_n rose.
+    always @(pd_n or standby or trim or loaded) begin
+        // Restart the core's settling when it starts or takes a new code
+        if (loaded && (pd_n === 1'b1 || standby === 1'b1)) begin
+            if (!core_on || trim !== core_code) core_start = $realtime;
+            core_on = 1'b1;
+        end else begin
+            core_on = 1'b0;
+        end
+        core_code = trim;
+
+        if (!(loaded && pd_n === 1'b1)) begin
+            // Power down at once
+            wake_generation = wake_generation + 1;
+            wake_start = -1.0;
+            woken = 1'b0;
+        end else if (wake_start < 0.0 || wake_start == $realtime) begin
+            // Wake from a settled core in the standby time, otherwise cold
+            wake_start = $realtime;
+            wake_generation = wake_generation + 1;
+            core_settled = $realtime - core_start >= wake_time(trim);
+            wake_delay = core_settled ? standby_wake_time(trim) : wake_time(trim);
+            wake_token <= #(wake_delay) wake_generation;
         end
     end
 
-    assign settled = loaded && pd_n === 1'b1 && wake_token == wake_generation;
+    always @(wake_token) begin
+        if (wake_token == wake_generation) woken = 1'b1;
+    end
+
+    assign settled = loaded && pd_n === 1'b1 && woken;
 
     // Output currents, zero in power-down and until the wake time has passed
     always @(settled or trim or vdd or temp or test_en) begin

@@ -55,8 +55,9 @@ proc krevo::model::reading {table code supply temperature name} {
 # The table maps [key code vdd temp] to a dict of core_ua and one entry for
 # each output. The trim shares come from the single-bit codes, the mirror
 # ratios from code 16, and the supply and temperature terms are the
-# quadratics through each output's three points at code 16.
-proc krevo::model::fit {table wake_ns} {
+# quadratics through each output's three points at code 16. Both wake times
+# are in ns at code 16.
+proc krevo::model::fit {table wake_ns standby_wake_ns} {
     variable outputs
     variable bits
     variable vdd_ref
@@ -64,11 +65,13 @@ proc krevo::model::fit {table wake_ns} {
     variable supply_points
     variable temp_points
 
-    if {![string is double -strict $wake_ns] || !($wake_ns > 0.0)} {
-        error "wake time \"$wake_ns\" ns is not a positive number"
+    foreach {label time} [list "wake time" $wake_ns "standby wake time" $standby_wake_ns] {
+        if {![string is double -strict $time] || !($time > 0.0)} {
+            error "$label \"$time\" ns is not a positive number"
+        }
     }
     set core0 [reading $table 0 $vdd_ref $temp_ref core_ua]
-    set parameters [dict create core_ua $core0 wake_ns $wake_ns]
+    set parameters [dict create core_ua $core0 wake_ns $wake_ns standby_wake_ns $standby_wake_ns]
 
     # Trim shares of the array at code 0
     for {set b 0} {$b < $bits} {incr b} {
@@ -175,7 +178,7 @@ proc krevo::model::worst_difference {model transistors names} {
 proc krevo::model::write_parameters {file parameters header} {
     variable outputs
     variable bits
-    set names {core_ua wake_ns}
+    set names {core_ua wake_ns standby_wake_ns}
     for {set b 0} {$b < $bits} {incr b} {
         lappend names trim_g$b
     }
@@ -233,3 +236,39 @@ proc krevo::model::run {parameters points work label} {
     }
     return $readings
 }
+
+# Run the model's wake-ups in Icarus and return the wake time in ns of each
+# Each wake is a code and a standby flag, taken after a sleep long enough
+# for the core to settle. The answer maps "code flag" to the time.
+proc krevo::model::wakes {parameters wakes work} {
+    variable root
+    set vvp [file join $work model.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -o $vvp [file join $root model krevo_bias.sv] [file join $root bench model_tb.sv]
+    }
+    set file [file join $work wakes.points]
+    set channel [open $file w]
+    foreach wake $wakes {
+        puts $channel [join $wake]
+    }
+    close $channel
+    if {[catch {exec vvp -n $vvp +krevo_params=$parameters +wakes=$file 2>@1} text]} {
+        error "the model stopped at its wake-ups: $text"
+    }
+    set times {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne "wake"} {
+            continue
+        }
+        lassign $line - code flag time
+        if {![string is double -strict $time] || !($time > 0.0)} {
+            error "the model printed a wake time \"$time\" at code $code"
+        }
+        dict set times "$code $flag" $time
+    }
+    if {[dict size $times] != [llength $wakes]} {
+        error "the model answered [dict size $times] of [llength $wakes] wake-ups"
+    }
+    return $times
+}
+

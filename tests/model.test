@@ -70,9 +70,10 @@ proc parameter_error {fitted known} {
 }
 
 test fit-recovers "the fit recovers every known parameter from a synthetic table" -body {
-    set fitted [krevo::model::fit [synthetic_table $known] [dict get $known wake_ns]]
+    set fitted [krevo::model::fit [synthetic_table $known] [dict get $known wake_ns] \
+        [dict get $known standby_wake_ns]]
     list [dict size $fitted] [expr {[parameter_error $fitted $known] < 1e-9}]
-} -result {42 1}
+} -result {43 1}
 
 test fit-swapped-outputs "outputs with swapped readings give swapped parameters" -body {
     set table [synthetic_table $known]
@@ -82,27 +83,52 @@ test fit-swapped-outputs "outputs with swapped readings give swapped parameters"
         dict set entry isource1 $sink
         dict set table $key $entry
     }
-    set fitted [krevo::model::fit $table 800]
+    set fitted [krevo::model::fit $table 800 300]
     list [expr {abs([dict get $fitted ratio_isink0] - [dict get $known ratio_isource1]) < 1e-9}] \
         [expr {abs([dict get $fitted temp2_isource1] - [dict get $known temp2_isink0]) < 1e-15}]
 } -result {1 1}
 
 test fit-missing-point "a missing fit point stops the fit" -body {
     set table [dict remove [synthetic_table $known] [krevo::model::key 4 1.2 27]]
-    krevo::model::fit $table 800
+    krevo::model::fit $table 800 300
 } -returnCodes error -match glob -result "*no reading at code 4*"
 
 foreach {name value} {empty {} word failed nan NaN negative -8.0} {
     test fit-garbled-$name "a garbled reading ($name) stops the fit" -body {
         set table [synthetic_table $known]
         dict set table [krevo::model::key 16 1.08 27] isource0 $value
-        krevo::model::fit $table 800
+        krevo::model::fit $table 800 300
     } -returnCodes error -match glob -result "*isource0 = *is not a positive finite current*"
 }
 
 test fit-bad-wake "a wake time that is not a positive number stops the fit" -body {
-    krevo::model::fit [synthetic_table $known] failed
-} -returnCodes error -match glob -result "*wake time*"
+    krevo::model::fit [synthetic_table $known] failed 300
+} -returnCodes error -match glob -result "wake time \"failed\" ns *"
+
+test fit-no-standby-wake "a fit without a standby wake time stops" -body {
+    krevo::model::fit [synthetic_table $known] 800
+} -returnCodes error -match glob -result "wrong # args*standby_wake_ns*"
+
+foreach {name value} {empty {} word failed zero 0 negative -300} {
+    test fit-bad-standby-wake-$name "a standby wake time ($name) that is not positive stops the fit" -body {
+        krevo::model::fit [synthetic_table $known] 800 $value
+    } -returnCodes error -match glob -result "standby wake time \"$value\" ns is not a positive number"
+}
+
+# The parameter file that the fit writes
+test write-order "the parameter file gives both wake times after the core current" -body {
+    set file [file join $work written.par]
+    krevo::model::write_parameters $file $known "written by the model tests"
+    set names {}
+    set channel [open $file]
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] == 2 && ![string match #* $line]} {
+            lappend names [lindex $line 0]
+        }
+    }
+    close $channel
+    list [llength $names] [lrange $names 0 3] [expr {[parameter_error [read_parameters $file] $known] < 1e-8}]
+} -result {43 {core_ua wake_ns standby_wake_ns trim_g0} 1}
 
 # Trim steps from the fitted shares
 test dnl-binary "binary shares give even steps" -body {
@@ -163,9 +189,11 @@ foreach {case message} {
     garbled_value "*core_ua = \"8.O\" is not a finite number*"
     not_finite "*ratio_isource0 = \"nan\" is not a finite number*"
     missing_key "*has no trim_g3*"
-    truncated "*gives 17 of the 42 parameters*"
+    truncated "*gives 18 of the 43 parameters*"
     unknown_key "*unknown parameter trim_g5*"
     repeated_key "*repeats wake_ns*"
+    missing_standby "*has no standby_wake_ns*"
+    zero_standby "*needs a positive core_ua, wake_ns and standby_wake_ns*"
 } {
     test model-$case "the model refuses $case.par" -body {
         krevo::model::run [file join $cases $case.par] {{16 1.2 27}} $work $case
