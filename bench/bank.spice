@@ -17,8 +17,9 @@ Vten ten 0 {vdd}
 Vten_b ten_b 0 0
 Vpd pd 0 0
 Vpd_b pd_b 0 {vdd}
+Vpdd pdd 0 0
 
-Xbank vdd 0 vbn vcn vbp vcp ten ten_b pd pd_b
+Xbank vdd 0 vbn vcn vbp vcp ten ten_b pd pd_b pdd
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_bank
 
 * output ammeters, sinks held at 0.5 V and sources at vdd - 0.5 V

@@ -1,8 +1,11 @@
 Krevo start-up on supply ramps
 .include $ROOT/bench/krevo_tb.spice
 .include $ROOT/build/bench/krevo_split.spice
-* Gear at the default reltol, as in the wakeup bench
-.option method=gear
+* Gear with the sparse solver and reltol 1e-4. KLU took over 8 minutes a
+* sample at fast on the extracted macro, where the sparse solver takes
+* about a minute, and at the default reltol some samples stopped with
+* "timestep too small" in the pd_n buffer at about 0.3 V of the 1 ms ramp.
+.option method=gear sparse reltol=1e-4
 
 * both supplies ramp from 0 V with pd_n tied high on vddd
 .param ramp=1u

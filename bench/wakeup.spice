@@ -19,18 +19,15 @@ Vddd vddd 0 {vddd}
 Vrst rst_n 0 pwl(0 0 100n 0 100.2n {vddd})
 Vwake wake 0 pulse(0 {vddd} 600n 0.2n 0.2n 5u 6u)
 
-* Code 16 from reset, then 0, then 31. Each code is loaded near the end of
-* the window before its own, once that window's final values are read and
-* while the macro is still enabled. A code loaded in power-down slowed the
-* transient at tt to a crawl, likely at the level shifters' shared foot,
-* which floats there.
-Vload load 0 pwl(0 0 5.52u 0 5.5202u {vddd} 5.56u {vddd} 5.5602u 0
-+ 11.52u 0 11.5202u {vddd} 11.56u {vddd} 11.5602u 0)
-Vv4 v4 0 pwl(0 0 11.45u 0 11.4502u {vddd})
-Vv3 v3 0 pwl(0 0 11.45u 0 11.4502u {vddd})
-Vv2 v2 0 pwl(0 0 11.45u 0 11.4502u {vddd})
-Vv1 v1 0 pwl(0 0 11.45u 0 11.4502u {vddd})
-Vv0 v0 0 pwl(0 0 11.45u 0 11.4502u {vddd})
+* Code 16 from reset, then 0, then 31. Each code is loaded in power-down,
+* 0.5 us before its window's request.
+Vload load 0 pwl(0 0 6.1u 0 6.1002u {vddd} 6.14u {vddd} 6.1402u 0
++ 12.1u 0 12.1002u {vddd} 12.14u {vddd} 12.1402u 0)
+Vv4 v4 0 pwl(0 0 12.05u 0 12.0502u {vddd})
+Vv3 v3 0 pwl(0 0 12.05u 0 12.0502u {vddd})
+Vv2 v2 0 pwl(0 0 12.05u 0 12.0502u {vddd})
+Vv1 v1 0 pwl(0 0 12.05u 0 12.0502u {vddd})
+Vv0 v0 0 pwl(0 0 12.05u 0 12.0502u {vddd})
 Vmode mode 0 0
 Vsmode smode 0 0
 

@@ -46,35 +46,38 @@ foreach {crossing config corner options} $crossings {
     }
 }
 
-# Start a run in the background and note its log
+# Start a run in the background, its output copied into its log
 proc start {item} {
-    global out running
+    global out running logs
     lassign $item crossing bench config corner options
-    set log [file join $out $crossing.$bench.log]
     set folder [file join $out runs $crossing.$bench]
     file delete -force $folder
     set command [list signoff sim $config $bench --corner $corner {*}$options --out $folder]
     puts "crossings: $bench at $crossing"
-    set pipe [open |[concat $command [list > $log 2>@1]] r]
+    set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list finish $pipe $item]
     dict set running $pipe $item
+    dict set logs $pipe [open [file join $out $crossing.$bench.log] w]
 }
 
-# Close a finished run and start the next one
+# Copy a run's output, and once it ends close it and start the next one
 proc finish {pipe item} {
-    global running queue done out
+    global running queue done out logs
+    set log [dict get $logs $pipe]
+    puts -nonewline $log [read $pipe]
     if {![eof $pipe]} {
-        read $pipe
         return
     }
     fconfigure $pipe -blocking 1
     lassign $item crossing bench
     if {[catch {close $pipe}]} {
-        puts "crossings: $bench at $crossing stopped, see [file join $out $crossing.$bench.log]"
+        puts "crossings: $bench at $crossing exited non-zero (a missed row or an error), see [file join $out $crossing.$bench.log]"
     } else {
         puts "crossings: $bench at $crossing done"
     }
+    close $log
+    dict unset logs $pipe
     dict unset running $pipe
     if {[llength $queue] > 0} {
         start [lindex $queue 0]
@@ -86,6 +89,7 @@ proc finish {pipe item} {
 }
 
 set running [dict create]
+set logs [dict create]
 set total [llength $queue]
 while {[dict size $running] < $jobs && [llength $queue] > 0} {
     start [lindex $queue 0]

@@ -21,13 +21,14 @@ C {ipin.sym} -380 -280 0 0 {name=p7 lab=ten}
 C {ipin.sym} -380 -250 0 0 {name=p8 lab=ten_b}
 C {ipin.sym} -380 -220 0 0 {name=p9 lab=pd}
 C {ipin.sym} -380 -190 0 0 {name=p10 lab=pd_b}
-C {opin.sym} -380 -160 0 0 {name=p11 lab=isink0}
-C {opin.sym} -380 -130 0 0 {name=p12 lab=isink1}
-C {opin.sym} -380 -100 0 0 {name=p13 lab=isink2}
-C {opin.sym} -380 -70 0 0 {name=p14 lab=isink3}
-C {opin.sym} -380 -40 0 0 {name=p15 lab=isource0}
-C {opin.sym} -380 -10 0 0 {name=p16 lab=isource1}
-C {opin.sym} -380 20 0 0 {name=p17 lab=itest}
+C {ipin.sym} -380 -160 0 0 {name=p18 lab=pdd}
+C {opin.sym} -380 -130 0 0 {name=p11 lab=isink0}
+C {opin.sym} -380 -100 0 0 {name=p12 lab=isink1}
+C {opin.sym} -380 -70 0 0 {name=p13 lab=isink2}
+C {opin.sym} -380 -40 0 0 {name=p14 lab=isink3}
+C {opin.sym} -380 -10 0 0 {name=p15 lab=isource0}
+C {opin.sym} -380 20 0 0 {name=p16 lab=isource1}
+C {opin.sym} -380 50 0 0 {name=p17 lab=itest}
 T {sink cascodes} 20 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MC0 l=1u w=6.85u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=isink0}
@@ -210,3 +211,38 @@ C {lab_pin.sym} 2620 370 0 1 {name=l135 lab=nq}
 C {lab_pin.sym} 2580 400 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 2620 430 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2620 400 0 1 {name=l138 lab=vss}
+T {standby pull-ups: in standby only (pd high, pdd low) the sink and replica
+cascode sources are held at vdd, so the cascodes see a negative gate-source
+voltage and the outputs carry no mirror leakage. Off in deep power-down and when enabled.} 2800 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MU l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 2780 -300 0 0 {name=l202 lab=pdd}
+C {lab_pin.sym} 2820 -270 0 1 {name=l203 lab=sbt}
+C {lab_pin.sym} 2820 -300 0 1 {name=l204 lab=vdd}
+T {on unless in deep power-down; 1 um long for a low leak into the sources there} 2840 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=ML0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 1 {name=l205 lab=sbt}
+C {lab_pin.sym} 2780 -100 0 0 {name=l206 lab=pd_b}
+C {lab_pin.sym} 2820 -70 0 1 {name=l207 lab=s0}
+C {lab_pin.sym} 2820 -100 0 1 {name=l208 lab=vdd}
+T {on with pd; any size passes the 30 nA mirror leak at fast} 2840 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=ML1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -130 0 1 {name=l209 lab=sbt}
+C {lab_pin.sym} 2980 -100 0 0 {name=l210 lab=pd_b}
+C {lab_pin.sym} 3020 -70 0 1 {name=l211 lab=s1}
+C {lab_pin.sym} 3020 -100 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -100 0 0 {name=ML2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -130 0 1 {name=l213 lab=sbt}
+C {lab_pin.sym} 3180 -100 0 0 {name=l214 lab=pd_b}
+C {lab_pin.sym} 3220 -70 0 1 {name=l215 lab=s2}
+C {lab_pin.sym} 3220 -100 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -100 0 0 {name=ML3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -130 0 1 {name=l217 lab=sbt}
+C {lab_pin.sym} 3380 -100 0 0 {name=l218 lab=pd_b}
+C {lab_pin.sym} 3420 -70 0 1 {name=l219 lab=s3}
+C {lab_pin.sym} 3420 -100 0 1 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=MLT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 1 {name=l221 lab=sbt}
+C {lab_pin.sym} 3580 -100 0 0 {name=l222 lab=pd_b}
+C {lab_pin.sym} 3620 -70 0 1 {name=l223 lab=st}
+C {lab_pin.sym} 3620 -100 0 1 {name=l224 lab=vdd}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -110 100 110 {}
+B 4 -100 -110 100 130 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=vdd dir=inout}
 L 4 -120 -90 -100 -90 {}
 T {vdd} -95 -96 0 0 0.2 0.2 {}
@@ -38,6 +38,9 @@ T {pd} -95 64 0 0 0.2 0.2 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=pd_b dir=in}
 L 4 -120 90 -100 90 {}
 T {pd_b} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=pdd dir=in}
+L 4 -120 110 -100 110 {}
+T {pdd} -95 104 0 0 0.2 0.2 {}
 B 5 117.5 -92.5 122.5 -87.5 {name=isink0 dir=out}
 L 4 100 -90 120 -90 {}
 T {isink0} 95 -96 0 1 0.2 0.2 {}
@@ -60,4 +63,4 @@ B 5 117.5 27.5 122.5 32.5 {name=itest dir=out}
 L 4 100 30 120 30 {}
 T {itest} 95 24 0 1 0.2 0.2 {}
 T {@symname} -95 -130 0 0 0.25 0.25 {}
-T {@name} -95 115 0 0 0.25 0.25 {}
+T {@name} -95 135 0 0 0.25 0.25 {}

@@ -1,9 +1,9 @@
 Krevo bias macro datasheet
 ==========================
 
-Krevo supplies four 10 uA sinks and two 10 uA sources from a 1.2 V analog supply (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2. A five-bit code trims every output at once, and the macro wakes from power-down to within 1% in under 0.9 us at any code and corner. A small controller, krevo_ctrl, runs in the radio's digital domain from the 32 MHz reference, drives the power-down, trim and test pins, and raises ready 1.5 us after it releases power-down. A real-number model of the macro lets you simulate the radio's digital side without transistors.
+Krevo supplies four 10 uA sinks and two 10 uA sources from a 1.2 V analog supply (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2. A five-bit code trims every output at once. The macro has two sleep modes: deep power-down, which draws under 0.2 uA and wakes to within 1% in under 0.9 us at the sign-off corners (980.5 ns at worst, at ss, 85 C and 1.08 V, ``make crossings``), and standby, which keeps the core running on about 34 uA and wakes in under 0.27 us. A small controller, krevo_ctrl, runs in the radio's digital domain from the 32 MHz reference, drives the power-down, standby, trim and test pins, and raises ready 1.5 us after it releases deep power-down, or 0.5 us after it releases standby. A real-number model of the macro lets you simulate the radio's digital side without transistors.
 
-Each figure in this datasheet names its source (extracted layout, schematic or model) and the run that made it. Unless a figure says otherwise, it comes from ``signoff run signoff/krevo.toml`` on 2026-12-25 (the run that ``make test`` makes), on the drawn and extracted macro.
+Each figure in this datasheet names its source (extracted layout, schematic or model) and the run that made it. Unless a figure says otherwise, it comes from ``signoff run signoff/krevo.toml`` on 2026-12-26 (the run that ``make test`` makes, in ``bash .ci/run``), on the drawn and extracted macro.
 
 Pins
 ----
@@ -22,7 +22,11 @@ Pins
    * - pd_n
      - input
      - vddd
-     - low powers the macro down and clamps every bias gate; high enables it
+     - high enables the macro, low puts it in standby or deep power-down
+   * - standby
+     - input
+     - vddd
+     - with pd_n low, high selects standby and low deep power-down
    * - trim4..trim0
      - input
      - vddd
@@ -44,7 +48,42 @@ Pins
      - pin at 0.5 V
      - 10 uA replica sink, off unless test_en
 
-The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. The pd_n and test_en input stages and the trim bits' level shifters take these levels on vdd. None of them draws static current, the test_en stage draws none in power-down whatever level test_en holds, and an unpowered digital domain leaves pd_n low, so the macro stays powered down.
+The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. The pd_n, standby and test_en input stages and the trim bits' level shifters take these levels on vdd. None of them draws static current, the test_en stage draws none in power-down whatever level test_en holds, and an unpowered digital domain leaves pd_n and standby low, so the macro stays in deep power-down.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd_n
+     - standby
+     - Mode
+     - What runs
+     - Supply current into vdd
+     - Wake-up to 1%
+   * - high
+     - either
+     - enabled
+     - everything, every output on
+     - ENABLED_TT at tt, code 16
+     -
+   * - low
+     - low
+     - deep power-down
+     - nothing, every bias gate clamped
+     - 0.173 uA at ff, 1.32 V, 85 C
+     - 829.5 ns at the sign-off corners, 980.5 ns at the crossings
+   * - low
+     - high
+     - standby
+     - the core, the trim array with its level shifters, the start-up cell, and the generator's copies that load the core; the generator's lines and the bank are clamped and every output is off
+     - 34.4 uA at tt, 30.0 uA at slow, 40.2 uA at fast, code 16
+     - 262.5 ns at the sign-off corners, 321.5 ns at the crossings
+
+Inside the macro, the input stage derives two power-down signals: pd, high in both sleep modes, which clamps the generator's lines, the bank and the test_en gate, and pdd, high only in deep power-down, which stops the core, the trim array's level shifters and the start-up cell. In standby the bank also holds each sink's cascode source at vdd, so that the sinks pass no mirror leakage (at most 0.93 nA an output at fast).
+
+Standby can be raised or lowered at any time. Raised in deep power-down, it starts the core through the start-up cell: 3 us later the core carries at least 7.62 uA in every sample and corner, while every output stays under 0.93 nA (standby_start rows). Lowered in standby, it returns the macro to deep power-down, where the power-down current applies again (powerdown bench, whose fourth entry comes from standby). A code can be loaded in standby, and the controller counts a wake as short only once the core has run on that code for CORE_CYCLES edges (1.5 us).
 
 Controller
 ----------
@@ -75,18 +114,24 @@ krevo_ctrl (rtl/krevo_ctrl.sv) is synthesisable SystemVerilog. It runs on vddd f
    * - test_mode
      - input
      - drives test_en one clock edge later
+   * - standby_mode
+     - input
+     - drives standby one clock edge later
    * - pd_n
      - output
      - to the macro's pd_n
    * - ready
      - output
-     - high once WAKE_CYCLES edges have passed with pd_n high
+     - high once WAKE_CYCLES edges, or STANDBY_CYCLES after a short wake, have passed with pd_n high
    * - trim[4:0]
      - output
      - to the macro's trim4..trim0
    * - test_en
      - output
      - to the macro's test_en
+   * - standby
+     - output
+     - to the macro's standby
 
 .. list-table::
    :header-rows: 1
@@ -97,34 +142,46 @@ krevo_ctrl (rtl/krevo_ctrl.sv) is synthesisable SystemVerilog. It runs on vddd f
    * - trim register
      - 16
      - holds the code, loaded by trim_load
+   * - standby register
+     - 0
+     - follows standby_mode
    * - wake count
      - 0
      - counts clock edges with pd_n high, cleared when the request is withdrawn
+   * - core count
+     - 0
+     - counts clock edges with the core running (pd_n or standby high), up to CORE_CYCLES; cleared in deep power-down and by trim_load
    * - WAKE_CYCLES
      - 48
-     - edges from pd_n to ready (1.5 us at 32 MHz)
+     - edges from pd_n to ready after a wake from deep power-down (1.5 us at 32 MHz)
+   * - STANDBY_CYCLES
+     - 16
+     - edges from pd_n to ready after a short wake (0.5 us at 32 MHz)
+   * - CORE_CYCLES
+     - 48
+     - edges the core must have run on its present code for a wake to be short
 
-Reset holds pd_n, ready and test_en low and sets the trim register to 16. The logic bench (``bench/logic.tcl``) checks the controller around the real-number model with each corner's parameters, and a reset test in Icarus counts unknown outputs after reset. Both report zero: no failed check and no unknown output (``signoff run signoff/krevo.toml``, logic rows).
+A wake is short when, on the edge where pd_n rises, the core count has reached CORE_CYCLES. Reset holds pd_n, ready, test_en and standby low and sets the trim register to 16. The logic bench (``bench/logic.tcl``) checks the controller around the real-number model with each corner's parameters, and a reset test in Icarus counts unknown outputs after reset. Both report zero: no failed check and no unknown output (``signoff run signoff/krevo.toml``, logic rows).
 
-The controller goes through the kit's stock OpenROAD flow (``flow/run.tcl``) at 32 MHz with the slow and fast Liberty corners and a 5% derate. It routes with no violation, and its worst setup slack is 15.27 ns (slow) and its worst hold slack 0.097 ns (fast) (``signoff run signoff/krevo.toml``, flow rows).
+The controller goes through the kit's stock OpenROAD flow (``flow/run.tcl``) at 32 MHz with the slow and fast Liberty corners and a 5% derate. It routes with no violation, and its worst setup slack is FLOW_SETUP (slow) and its worst hold slack FLOW_HOLD (fast) (``signoff run signoff/krevo.toml``, flow rows).
 
-The controller's clock keeps running in power-down, so that the synchroniser can see a wake request. Its current is drawn from vddd, never from the macro's vdd, whose power-down row it would otherwise break. OpenSTA's ``report_power`` on the routed controller, with the clock at 32 MHz, wake_req low and the other inputs static, gives 38.8 uA at the fast Liberty corner (1.32 V, -40 C) and 31.1 uA at the slow one (1.08 V, 125 C) (flow bench, same run). The power trace of that report adds each flop's unconditional clock-pin power to its state-dependent power, so read these figures as an upper bound. Budget your vddd supply for them, apart from the vdd figures below.
+The controller's clock keeps running in power-down, so that the synchroniser can see a wake request. Its current is drawn from vddd, never from the macro's vdd, whose power-down row it would otherwise break. OpenSTA's ``report_power`` on the routed controller, with the clock at 32 MHz, wake_req low and the other inputs static, gives FLOW_CLOCK_FAST at the fast Liberty corner (1.32 V, -40 C) and FLOW_CLOCK_SLOW at the slow one (1.08 V, 125 C) (flow bench, same run). The power trace of that report adds each flop's unconditional clock-pin power to its state-dependent power, so read these figures as an upper bound. Budget your vddd supply for them, apart from the vdd figures below.
 
 Wake-up sequence
 ----------------
 
-#. Hold wake_req low. The controller holds pd_n low, every bias gate of the macro is clamped, and vdd draws 0.167 uA at ff, 1.32 V and 85 C (extracted layout).
+#. Hold wake_req and standby_mode low. The controller holds pd_n and standby low, every bias gate of the macro is clamped, and vdd draws 0.173 uA at ff, 1.32 V and 85 C (extracted layout).
 #. Load the trim code with trim_load, or keep the reset value 16. The code can be loaded with the macro powered down or enabled, and it takes effect at once.
 #. Raise wake_req. pd_n rises on the third clock edge after the request, once the synchroniser has passed it, 63 to 94 ns later at 32 MHz.
-#. The start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value no more than 875.5 ns after pd_n rises, at any code and corner (table below).
-#. ready rises 48 clock edges (1.5 us) after pd_n. At that moment every output has been settled to 1% for at least 620.2 ns at every corner.
+#. The start-up injector pulls vpg down, the core starts, and the injector turns itself off once the core conducts. Every output is within 1% of its final value no more than 829.5 ns after pd_n rises, at any code and sign-off corner (table below).
+#. ready rises 48 clock edges (1.5 us) after pd_n. At that moment every output has been settled to 1% for at least 670.5 ns at every corner.
 #. Lower wake_req to power down. pd_n and ready fall together on the third clock edge after the request falls, and the count is cleared, so a later request counts the full 48 edges again. The macro also returns to power-down cleanly from a wake aborted within 80 ns of its release.
 
 .. image:: wakeup.png
 
 The timing diagram comes from ``make plots`` (doc/plots.tcl) on the schematic at typical, with the controller in Icarus through ngspice's d_cosim, as in the wakeup bench. At typical and code 16 the outputs overshoot by about 3.5% before they settle.
 
-The wakeup bench runs the same sequence on the extracted macro with the controller in the loop, in one transient with a wake-up at each of codes 16, 0 and 31, each loaded through the controller. The settle time counts from the rising edge of pd_n at the macro's pin, and the margin from the last output to settle until ready rises. The figures come from ``signoff sim signoff/krevo.toml wakeup --corner C`` with the released controller build, on 2026-12-25.
+The wakeup bench runs the same sequence on the extracted macro with the controller in the loop, in one transient with a wake-up at each of codes 16, 0 and 31, each loaded through the controller in power-down. The settle time counts from the rising edge of pd_n at the macro's pin, and the margin from the last output to settle until ready rises. The figures come from ``signoff sim signoff/krevo.toml wakeup --corner C`` on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -135,22 +192,73 @@ The wakeup bench runs the same sequence on the extracted macro with the controll
      - Settle, code 16
      - ready after the last output settles
    * - tt
-     - 819.5 ns
-     - 635.5 ns
-     - 743.5 ns
-     - 678.5 ns
-   * - slow
-     - 875.5 ns
-     - 725.5 ns
-     - 808.0 ns
-     - 620.2 ns
-   * - fast
-     - 712.5 ns
+     - 758.5 ns
      - 483.5 ns
-     - 565.5 ns
-     - 782.8 ns
+     - 670.5 ns
+     - 740.5 ns
+   * - slow
+     - 829.5 ns
+     - 668.5 ns
+     - 760.5 ns
+     - 670.5 ns
+   * - fast
+     - 488.5 ns
+     - 569.5 ns
+     - 490.5 ns
+     - 926.5 ns
 
-The wake time scales with the core current, so code 0 is the slowest. The specification bounds it at 1.5 us, and its stretch goal of 0.5 us is not met on the extracted macro, whose wiring adds about 165 ns against the schematic.
+The wake time follows the core current, so code 0 is the slowest at tt and slow. At fast, code 31 is the slowest. The specification bounds the wake-up at 1.5 us, and its stretch goal of 0.5 us is not met from deep power-down. Standby is the mode for short sleeps.
+
+The crossings in doc/crossings.rst run the same bench where the specification's ranges reach past the sign-off corners. The slowest is 980.5 ns at ss, 85 C and 1.08 V with code 31, where ready still follows the last output by 514.9 ns (``make crossings``, 2026-12-26). From standby the slowest is 321.5 ns, at the same crossing.
+
+Standby sequence
+----------------
+
+#. Raise standby_mode while the macro sleeps. The controller raises standby one clock edge later, the start-up cell starts the core, and vdd draws 34.4 uA at tt (30.0 uA at slow, 40.2 uA at fast, code 16). Every output stays off.
+#. Load a new code, if needed, at least 1.5 us before the next wake, so that the core has settled on it. The controller checks this with its core count, and otherwise raises ready only after the full 48 edges.
+#. Raise wake_req. pd_n rises as from deep power-down, the generator and the bank are released, and every output is within 1% no more than 262.5 ns later at any code and sign-off corner.
+#. ready rises 16 clock edges (0.5 us) after pd_n. At that moment every output has been settled to 1% for at least 237.5 ns.
+#. Lower wake_req to return to standby, or lower standby_mode as well to enter deep power-down.
+
+.. image:: standby.png
+
+The timing diagram comes from ``make plots`` on the schematic at typical, as the wake-up diagram does. standby_mode rises at 0.2 us, and the supply current settles at the standby level once the core runs. The first request at 2 us and the second at 5 us each wake from standby, and ready follows pd_n by 0.5 us.
+
+The standby bench runs this sequence on the extracted macro with the controller in the loop: standby from 0.2 us, a wake at code 16, codes 0 and 31 each loaded in standby 1.7 us before its wake, then a wake aborted about 80 ns after pd_n rises and a full wake 1.5 us later. The figures come from ``signoff sim signoff/krevo.toml standby --corner C`` on 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle, code 16
+     - Settle, code 0
+     - Settle, code 31
+     - Settle after the abort, code 31
+     - ready after the last output settles
+     - Supply current in standby, code 16
+   * - tt
+     - 234.5 ns
+     - 261.5 ns
+     - 207.5 ns
+     - 207.5 ns
+     - 238.5 ns
+     - 34.4 uA
+   * - slow
+     - 225.5 ns
+     - 256.5 ns
+     - 200.5 ns
+     - 200.5 ns
+     - 243.5 ns
+     - 30.0 uA
+   * - fast
+     - 236.5 ns
+     - 262.5 ns
+     - 210.5 ns
+     - 210.5 ns
+     - 237.5 ns
+     - 40.2 uA
+
+The project's rows bound the standby wake at 500 ns at every corner and the standby current at 40 uA at tt, and both hold. The stretch goal of 250 ns is missed by up to 12.5 ns, at code 0. After the aborted wake the standby current returns to within 0.003% of its level before it.
 
 Trim procedure
 --------------
@@ -286,18 +394,19 @@ The specification's supply row counts the current into vdd alone. The controller
 Real-number model
 -----------------
 
-model/krevo_bias.sv is a SystemVerilog real-number model of the macro for the radio's digital simulations. It has the macro's pins, with vdd and the temperature as real inputs and every output as a real current in amperes. Its equations follow the circuit:
+model/krevo_bias.sv is a SystemVerilog real-number model of the macro for the radio's digital simulations. It has the macro's pins, standby included, with vdd and the temperature as real inputs and every output as a real current in amperes. Its equations follow the circuit:
 
 .. code-block:: text
 
    core(code) = core_ua / (1 - sum of trim_g[b] over the set bits b of code)
    I_k        = core(code) * ratio_k * (1 + supply1_k dV + supply2_k dV^2)
                                      * (1 + temp1_k dT + temp2_k dT^2) * 1e-6
-   t_wake     = wake_ns * core(16) / core(code)
+   t_wake     = wake_ns * core(16) / core(code)            after deep power-down
+   t_standby  = standby_wake_ns * core(16) / core(code)    after a short wake
 
-Here dV is vdd less 1.2 V and dT the temperature less 27 C. Each set bit shorts its segment and removes its share of the array's resistance at code 0, and the core current goes as the array's conductance. Every output is 0 while pd_n is low and steps to its value t_wake after pd_n rises. itest is on only while test_en is high.
+Here dV is vdd less 1.2 V and dT the temperature less 27 C. Each set bit shorts its segment and removes its share of the array's resistance at code 0, and the core current goes as the array's conductance. Every output is 0 while pd_n is low and steps to its value t_wake after pd_n rises, or t_standby after it rises from standby on a core that has run on its present code for at least t_wake. itest is on only while test_en is high.
 
-The model reads its parameters from a file of "name value" lines, given with ``+krevo_params=FILE``. It stops with ``$fatal`` when the file is missing or when any parameter is missing, repeated, unknown or not a finite number. model/ holds the parameter files of the three corners, which ``make model-params`` copied from model bench runs on the extracted leaves and macro on 2026-12-25. The table gives a few of them, and the model bench in ``signoff run signoff/krevo.toml`` fits the same values again. The ratios are against the core current, read in the array's pin.
+The model reads its parameters from a file of "name value" lines, given with ``+krevo_params=FILE``. It stops with ``$fatal`` when the file is missing or when any parameter is missing, repeated, unknown or not a finite number. model/ holds the parameter files of the three corners, which ``make model-params`` copied from model bench runs on the extracted leaves and macro on 2026-12-26. The table gives a few of them, and the model bench in ``signoff run signoff/krevo.toml`` fits the same values again. The ratios are against the core current, read in the array's pin.
 
 .. list-table::
    :header-rows: 1
@@ -313,29 +422,33 @@ The model reads its parameters from a file of "name value" lines, given with ``+
    * - MSB share (trim_g4)
      - 0.1697
      - 0.1677
-     - 0.1720
+     - 0.1719
    * - sink ratio (ratio_isink0)
-     - 0.9531
-     - 0.9437
-     - 0.9625
+     - 0.9534
+     - 0.9447
+     - 0.9619
    * - source ratio (ratio_isource0)
-     - 0.9539
-     - 0.9442
-     - 0.9635
+     - 0.9542
+     - 0.9452
+     - 0.9629
    * - sink supply slope (supply1_isink0)
      - 0.068 /V
-     - 0.073 /V
+     - 0.072 /V
      - 0.065 /V
    * - sink temperature slope (temp1_isink0)
-     - -359 ppm/K
-     - -209 ppm/K
-     - -504 ppm/K
+     - -367 ppm/K
+     - -219 ppm/K
+     - -512 ppm/K
    * - wake time at code 16 (wake_ns)
-     - 745.9 ns
-     - 809.9 ns
-     - 570.9 ns
+     - 671.9 ns
+     - 758.9 ns
+     - 486.9 ns
+   * - standby wake time at code 16 (standby_wake_ns)
+     - 233.9 ns
+     - 223.9 ns
+     - 235.9 ns
 
-The model bench (bench/model.tcl) fits the parameters at the corner that it runs at. It reads ten operating points of the extracted leaves: codes 0, 1, 2, 4, 8 and 16 at 27 C and 1.2 V, and code 16 at 1.08 and 1.32 V and at -40 and 85 C, with vddd at 1.2 V. The wake time is the settle time to 1% at code 16 in a transient of the whole extracted macro with pd_n from a source. The bench then trims the transistors and the model with the same search and compares their trimmed outputs at 1.14 and 1.26 V and at 0 and 60 C, points that the fit never read. The model row in the table above is the worst difference of the six outputs.
+The model bench (bench/model.tcl) fits the parameters at the corner that it runs at. It reads ten operating points of the extracted leaves: codes 0, 1, 2, 4, 8 and 16 at 27 C and 1.2 V, and code 16 at 1.08 and 1.32 V and at -40 and 85 C, with vddd at 1.2 V. The wake time is the settle time to 1% at code 16 in a transient of the whole extracted macro with pd_n from a source, and the standby wake time the same after a wake from standby, from a second transient that also wakes at codes 0 and 31 for the comparison below. The bench then trims the transistors and the model with the same search and compares their trimmed outputs at 1.14 and 1.26 V and at 0 and 60 C, points that the fit never read. The model row in the table above is the worst difference of the six outputs.
 
 The model leaves out the following:
 
@@ -346,7 +459,7 @@ The model leaves out the following:
 - cross terms between supply, temperature and code, beyond what the product of the three factors gives
 - anything outside 1.08 to 1.32 V and -40 to 85 C, where no point was fitted
 
-Its wake time is the transistors' own at code 16 and the corner of its parameter file. At other codes it scales the time by the core current, which the transistors follow only in part. Against the wakeup bench on the extracted macro it lies within 1% at code 16. At code 0 it runs from 3% short to 11% long (898, 973 and 689 ns against 819.5, 875.5 and 712.5 ns at tt, slow and fast), and at code 31 it is 5% to 9% short (604, 658 and 461 ns against 635.5, 725.5 and 483.5 ns). Use it to sequence the radio, and use the transistor figures under Wake-up sequence for timing margins.
+Its wake times are the transistors' own at code 16 and the corner of its parameter file. At other codes it scales them by the core current, which the transistors follow only in part. Against the wakeup bench on the extracted macro it lies within 1% at code 16. At code 0 it is 7% to 20% long (809, 912 and 588 ns against 758.5, 829.5 and 488.5 ns at tt, slow and fast), and at code 31 it runs from 13% long at tt to 31% short at fast (545, 617 and 394 ns against 483.5, 668.5 and 569.5 ns). The standby wake hardly depends on the code in the transistors, so there the scaling is off by more: the model bench puts the model 5.1% to 8.8% long at code 0 and 19.6% to 20.5% short at code 31 at the three corners (``make model-params``, 2026-12-26). Use the model to sequence the radio, and use the transistor figures under Wake-up sequence and Standby sequence for timing margins.
 
 Typical curves
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan against the specification added three cases (R1 to R3). After the first cut, a review of the plan against its figures added DR9 to DR11, and the change to a PMOS-pair core was reviewed before it was signed off, by a reviewer who had only the requirements and the changed plan and checked its hand calculations with scratch decks of its own (R4 to R8). Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Bench figures come from ``signoff run signoff/krevo.toml`` on the extracted macro (2026-12-25), split by corner from that run's own folders, and those marked scratch from ngspice decks outside the project, as doc/failures.rst describes.
+The plan was reviewed by reading, with concrete cases worked through it. A second reading of the plan against the specification added three cases (R1 to R3). After the first cut, a reading of the plan against its figures added DR9 to DR11, and the change to a PMOS-pair core was read against the requirements and the changed plan before it was signed off, with its hand calculations checked in scratch decks (R4 to R8). The plan's retention mode was read in the same way before standby was designed, which added DR12 and DR13. Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it, with that run's state in this release. Bench figures come from ``signoff run signoff/krevo.toml`` on the extracted macro (2026-12-25), split by corner from that run's own folders, and those marked scratch from ngspice decks outside the project, as doc/failures.rst describes.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - About 8 pF on vbn slews in 0.5 us at 10 uA, so the slow corner reaches 1.3 to 1.45 us.
      - major
      - The vbn diode runs at 40 uA in four output units.
-     - wakeup, worst of codes 0, 31 and 16: 825 ns at tt, 880 ns at slow, 719 ns at fast.
+     - wakeup, worst of codes 0, 31 and 16: 758.5 ns at tt, 829.5 ns at slow (code 0) and 569.5 ns at fast (code 31) (``signoff sim signoff/krevo.toml wakeup --corner C``, 2026-12-26), and 980.5 ns at worst over the crossings (ss, 85 C, 1.08 V, ``make crossings``).
      - yes
    * - DR5
      - A wake aborted 100 ns after release leaves the start-up sense node high, and the injector pulls against the vpg clamp in power-down.
@@ -89,7 +89,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Long core devices put several picofarads on vng and vpg, and the wake-up scales with the core current, so the slow corner at code 0 is the worst case.
      - blocking
      - The pair stays at L = 2 um in weak inversion, and only the mirror, which carries the supply step, is 16 um long. A 12/24 um mirror was rejected for its 1.02 us wake at slow.
-     - wakeup at codes 0, 31 and 16, every corner, on the extracted macro: 825 ns at tt, 880 ns at slow (code 0) and 719 ns at fast.
+     - wakeup at codes 0, 31 and 16, every corner, on the extracted macro: 758.5 ns at tt, 829.5 ns at slow (code 0) and 569.5 ns at fast (code 31) (``signoff sim signoff/krevo.toml wakeup --corner C``, 2026-12-26), and 980.5 ns at worst over the crossings (ss, 85 C, 1.08 V, ``make crossings``).
      - yes
    * - DR11
      - Device probes vanish on an extracted netlist, so the loop and startup benches could not run once the core and the start-up cell were drawn.
@@ -125,5 +125,17 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The wake-up budget and the overshoot at release were stated for the schematic only.
      - minor
      - The wake-up is judged on the extracted macro at codes 0, 31 and 16, and its stretch goal of 0.5 us stays unmet.
-     - wakeup and wakeup_stretch on the extracted macro: 825 ns at tt, 880 ns at slow (code 0) and 719 ns at fast.
+     - wakeup and wakeup_stretch on the extracted macro: 758.5 ns at tt, 829.5 ns at slow (code 0) and 569.5 ns at fast (code 31) (``signoff sim signoff/krevo.toml wakeup --corner C``, 2026-12-26), and 980.5 ns at worst over the crossings (ss, 85 C, 1.08 V, ``make crossings``).
      - yes (stretch unmet)
+   * - DR12
+     - A retention mode that leaves the bias lines floating loses them at fast: each held line hangs on L = 1 um NMOS devices at VGS = 0 (27 squares on vbn, 14 on vbp, 7 on vpd), which drain 5 mV, 4 to 5% of the outputs, within 35 to 75 ns at ff and 85 C.
+     - blocking
+     - No line floats. In standby the core, the trim array with its level shifters and the start-up cell keep running, and the core holds vpg and vng itself. The generator's lines and the bank are clamped as in deep power-down, and only the copies that load the core (MNK, MNP and the half MPB) stay on.
+     - wakeup_standby at codes 16, 0 and 31 and after an aborted wake, every corner, on the extracted macro: 261.5 ns at tt, 256.5 ns at slow and 262.5 ns at fast, each at code 0 (``signoff sim signoff/krevo.toml standby --corner C``, 2026-12-26), and 321.5 ns at worst over the crossings. powerdown, with a fourth entry into deep power-down from standby: 0.173 uA at worst at fast, and 0.170 uA after the entry from standby (``signoff sim signoff/krevo.toml powerdown --corner fast``, 2026-12-26). standby_start, standby raised in deep power-down and on a 1 us ramp, 10 samples: the core at least 7.62 uA (slow), every output at most 0.93 nA (fast).
+     - yes
+   * - DR13
+     - A drain switch in MP2's path returns about 0.13 pC from MP2's drain junction into vng at every wake, a 30 mV step, and the core's slow mode then needs 400 to 500 ns to come back within 1%.
+     - major
+     - The core carries no switch in any branch, and standby keeps it running. The generator's release was made to disturb it less, because clamping MNK and MNP in standby kicked vng by about 10 mV at the release (scratch), and they now stay on.
+     - wakeup_standby, whose figure includes the core's recovery from the generator's release: 261.5 ns at tt, 256.5 ns at slow and 262.5 ns at fast, each at code 0 (``signoff sim signoff/krevo.toml standby --corner C``, 2026-12-26), and 321.5 ns at worst over the crossings. A scratch probe of the release put the kick on vng at about 0.1 mV.
+     - yes

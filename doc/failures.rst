@@ -89,3 +89,28 @@ The wakeup bench first ran each code after ``alterparam`` and ``reset``, as befo
 In the top's own configuration the same deck then stopped at slow with "time reversal in Icarus Shim VPI" (``signoff run signoff/krevo_bias.toml``). ngspice had taken back a rejected step by 2 to 5 ns after Icarus had already advanced, and the shim reports any step back longer than one tick of the design's time precision, 1 ps then. The controller has no delays of its own, and the transient never steps more than 10 ns, so the controller now carries no timescale and is compiled for d_cosim with a 10 ns precision. The run at slow then gave 878.5 ns with no such message.
 
 The first windows loaded codes 0 and 31 in power-down. At tt on the extracted macro, ngspice's step fell below 1 ps once trim4 fell, and the transient ran for over 9 minutes before it was stopped (``signoff sim signoff/krevo.toml wakeup --corner tt``). A scratch copy of that deck without the load ran the same 0.5 us in 10 s. The level shifters' shared foot floats in power-down, which is the likely cause. The bench now starts at the reset code 16 and loads each next code while the macro is still enabled, after the window's final values are read, and the run at tt takes under 2 minutes (819.5 ns).
+
+Level-shifter foot in power-down
+--------------------------------
+
+The wakeup bench did not finish within 30 minutes on the extracted macro at ss MOS with rsil and cap bcs (``make crossings``, 2026-12-25), where the slow corner took under 4 minutes, and a wake from a power-down entered at code 0 at slow, with pd_n from a kit buffer, did not finish either. The trim array's level shifters share one NMOS foot, which opens in power-down, and nothing then held the foot node. A scratch copy of the ss_bcs deck had not finished its first microsecond when it was stopped, while the same deck with the foot pulled to vdd ran its 18 us in 74 s and settled in 764.5 ns. The foot now has a small PMOS (MLFP, 0.3/0.13 um) that holds it at vdd whenever the foot is open. The wakeup bench again loads codes 0 and 31 in power-down, as it did before its workaround, and gives 758.5 ns at tt and 829.5 ns at slow in 82 s and 145 s (``signoff sim signoff/krevo.toml wakeup --corner tt`` and ``--corner slow``, 2026-12-26).
+
+KLU on the extracted macro
+--------------------------
+
+Once the standby mode was drawn, the wakeup bench on the extracted macro at tt took about 25,000 Newton iterations for its first 2 us with the KLU solver that the configurations set, against about 1,900 before the change, and did not finish in 30 minutes. The same deck with ``.option sparse`` ran in 62 s. The long transients (wakeup, standby, and the model bench's wake-up and standby transients) now select the sparse solver in the deck.
+
+Generator release from standby
+------------------------------
+
+The first standby kept only the core running, with the whole generator clamped as in deep power-down. A scratch probe of the schematic at code 0 then woke in 394 ns at tt, 402 ns at slow and 376 ns at fast. At the release, MNK's and MNP's drains came up from their clamps and kicked vng by about 10 mV through their gate capacitance, and the core's recovery left a 1.3% overshoot that set the settle time. MNK, MNP and MPB now stay on in standby: MPB is halved and feeds its own cascode diode (vcnk) that only MNK's cascode uses, and MNPF, the vcp pull's foot, opens only in deep power-down. The bank's cascode diode gets a copy of its own on vpd (MPE into MNW), which is clamped with the bank. A scratch probe put the kick on vng at about 0.1 mV, and the standby wake on the extracted macro is 261.5 ns at tt, 256.5 ns at slow and 262.5 ns at fast (``signoff sim signoff/krevo.toml standby --corner C``, 2026-12-26). The standby current is 34.4 uA at tt.
+
+Output leakage in standby
+-------------------------
+
+The first standby left the bank exactly as in deep power-down, and the standby_outputs_off row read 14.0 nA at fast against 10 nA (``signoff sim signoff/krevo.toml standby_start --corner fast``, 2026-12-25), with 0.55 nA at tt and 0.46 nA at slow. A scratch run of the bank alone at ff, 85 C and 1.32 V put 13.7 nA into each sink with vbn and vcn at vss: the 10.1/9.5 um mirror device conducts that much in weak inversion at VGS = 0, and the cascode above it passes it on. Attempt 1: in standby only, the bank now pulls each sink's and the replica's cascode source to vdd through two PMOS switches in series, one on pdd and one on pd_b, so that the cascode sees a negative VGS. The mirror devices then draw their leakage from vdd, about 30 nA each at fast, within the standby budget, and deep power-down is unchanged. The row then reads 0.089 nA at tt, 0.46 nA at slow and 0.93 nA at fast, every one of 10 samples (``signoff sim signoff/krevo.toml standby_start --corner C``, 2026-12-26).
+
+Start-up bench solver
+---------------------
+
+After the standby change, the startup bench with KLU took over 8 minutes a sample at fast on the extracted macro (``signoff sim signoff/krevo.toml startup --corner fast``, stopped), and at ff, -40 C, 1.32 V and at ss MOS with rsil bcs one sample in ten stopped with "timestep too small" on an internal node of the kit buffer that drives pd_n, at 0.23 ms and 0.37 ms into the 1 ms ramp, with vddd near 0.3 V (``make crossings``). A scratch copy of the failing sample stopped at the same point with the sparse solver alone, and passed with reltol 1e-4, with a 0.5 us step, or with a 1 TOhm shunt on every node. The deck now uses the sparse solver with reltol 1e-4, which keeps the circuit as it is, and each corner's ten samples take under 4 minutes (``signoff sim signoff/krevo.toml startup --corner C``, 2026-12-26).

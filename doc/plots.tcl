@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Datasheet plots
 #
-# Writes doc/current_temperature.png, doc/current_supply.png, doc/wakeup.png
-# and doc/trim_codes.png from ngspice runs of the schematic netlists at the
-# typical corner. Run it with make plots.
+# Writes doc/current_temperature.png, doc/current_supply.png, doc/wakeup.png,
+# doc/standby.png and doc/trim_codes.png from ngspice runs of the schematic
+# netlists at the typical corner. Run it with make plots.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build plots]
@@ -109,24 +109,30 @@ set ylabel 'isink0 (uA)'
 set title 'Supply dependence at code 16, typical'
 plot '$work/current_supply_-40.dat' using 1:2 with lines lw 2 title '-40 C', '$work/current_supply_27.dat' using 1:2 with lines lw 2 title '27 C', '$work/current_supply_85.dat' using 1:2 with lines lw 2 title '85 C'"
 
+# The controller in Icarus through d_cosim, built as for the wakeup bench,
+# with every input but the reset, the request and standby_mode held low
+proc controller {smode} {
+    global root
+    return "Vlow low 0 0
+Vrate rate 0 1
+Aclock rate d_clk reference
+.model reference d_osc(cntl_array=\[0 1\] freq_array=\[32e6 32e6\] duty_cycle=0.5 init_phase=0)
+Aread \[rst_n wake low low low low low low low $smode\] \[d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode d_smode\] read_bridge
+Actrl \[d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode d_smode\] \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb\] controller
+Adrive \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb\] \[pdn_in ready t4 t3 t2 t1 t0 ten_in sb_in\] drive_bridge
+.model read_bridge adc_bridge(in_low=0.6 in_high=0.6)
+.model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/ctrl/krevo_ctrl.vvp\"\]
+.model drive_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=0.2n t_fall=0.2n)
+"
+}
+
 # Wake-up sequence with the controller, after a settled power-down
-# The controller runs in Icarus through d_cosim, built as for the wakeup
-# bench, and the wake request rises at 1 us.
+# The wake request rises at 1 us.
 simulate wakeup "Vsup vsup 0 1.2
 Vddd vddd 0 1.2
 Vrst rst_n 0 pwl(0 0 100n 0 100.2n 1.2)
 Vwake wake 0 pwl(0 0 1u 0 1.0002u 1.2)
-Vlow low 0 0
-Vrate rate 0 1
-Aclock rate d_clk reference
-.model reference d_osc(cntl_array=\[0 1\] freq_array=\[32e6 32e6\] duty_cycle=0.5 init_phase=0)
-Aread \[rst_n wake low low low low low low low\] \[d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode\] read_bridge
-Actrl \[d_clk d_rst_n d_wake d_load d_v4 d_v3 d_v2 d_v1 d_v0 d_mode\] \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten\] controller
-Adrive \[d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten\] \[pdn_in ready t4 t3 t2 t1 t0 ten_in\] drive_bridge
-.model read_bridge adc_bridge(in_low=0.6 in_high=0.6)
-.model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/ctrl/krevo_ctrl.vvp\"\]
-.model drive_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0 t_rise=0.2n t_fall=0.2n)
-Vsb sb_in 0 0
+[controller low]
 Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visource0) v(wake) v(xtb.pd_n) v(ready)
@@ -150,6 +156,43 @@ set ylabel 'output current (uA)'
 set autoscale y
 set ytics auto
 plot '$work/wakeup.dat' using 2:4 with lines lw 2 title 'isink0', '' using 2:6 with lines lw 2 title 'isource0'
+unset multiplot"
+
+# Standby sequence with the controller
+# standby_mode is set at 0.2 us, so the core starts while pd_n is low; the
+# wake request rises at 2 us and falls at 4 us, which puts the macro back
+# in standby, and a second request at 5 us wakes it from standby again.
+simulate standby "Vsup vsup 0 1.2
+Vddd vddd 0 1.2
+Vrst rst_n 0 pwl(0 0 100n 0 100.2n 1.2)
+Vsmode smode 0 pwl(0 0 0.2u 0 0.2002u 1.2)
+Vwake wake 0 pwl(0 0 2u 0 2.0002u 1.2 4u 1.2 4.0002u 0 5u 0 5.0002u 1.2)
+[controller smode]
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.xfix.visink0) i(v.xtb.xfix.vidd) v(smode) v(wake) v(xtb.pd_n) v(xtb.standby) v(ready)
+tran 1n 6.5u 0 10n
+wrdata $work/standby.dat (time*1e6) v(smode) v(wake) v(xtb.pd_n) v(xtb.standby) v(ready) (-i(v.xtb.xfix.visink0)*1e6) (i(v.xtb.xfix.vidd)*1e6)
+.endc
+.end" standby.dat
+plot standby "set terminal pngcairo size 640,640 font 'sans,10'
+set output '[file join $root doc standby.png]'
+set termoption noenhanced
+set multiplot layout 3,1 title 'Standby sequence at code 16, 1.2 V, 27 C, typical, schematic'
+set lmargin 15
+set xrange \[0:6.5\]
+set yrange \[-0.2:7.4\]
+set ytics ('standby_mode' 0.6, 'wake_req' 2.1, 'pd_n' 3.6, 'standby' 5.1, 'ready' 6.6)
+set format x ''
+plot '$work/standby.dat' using 2:4 with lines lw 2 title '', '' using 2:(\$6+1.5) with lines lw 2 title '', '' using 2:(\$8+3) with lines lw 2 title '', '' using 2:(\$10+4.5) with lines lw 2 title '', '' using 2:(\$12+6) with lines lw 2 title ''
+set autoscale y
+set ytics auto
+set ylabel 'isink0 (uA)'
+plot '$work/standby.dat' using 2:14 with lines lw 2 title 'isink0'
+set xlabel 'time (us)'
+set format x '%g'
+set ylabel 'supply current (uA)'
+plot '$work/standby.dat' using 2:16 with lines lw 2 title 'vdd'
 unset multiplot"
 
 # itest against trim code

@@ -29,12 +29,21 @@ set pmos_islands {
     MPC1 {MPC1} p1  isource1 vcp
     MTGP {MTGP} vcn vct      ten_b
     MK2  {MK2}  vdd vbp      pd_b
+    MU   {MU}   vdd sbt      pdd
+    ML0  {ML0}  sbt s0       pd_b
+    ML1  {ML1}  sbt s1       pd_b
+    ML2  {ML2}  sbt s2       pd_b
+    ML3  {ML3}  sbt s3       pd_b
+    MLT  {MLT}  sbt st       pd_b
 }
 
-# Risers between the NMOS cascodes and the well, one for each pin and one
-# that joins vct. NMOS tracks run right to their risers and PMOS tracks left
-# to theirs, so the nets that only the NMOS side uses come first.
-set risers {isink0 isink1 isink2 isink3 itest vbn vbp vcn vct ten ten_b pd pd_b vcp isource0 isource1}
+# Risers between the NMOS cascodes and the well, one for each pin, one that
+# joins vct, and one for each cascode source that the standby pull-ups reach.
+# NMOS tracks run right to their risers and PMOS tracks left to theirs, so
+# the nets that only the NMOS side uses come first, and the sources, whose
+# PMOS tracks run left past no NMOS track, come last.
+set risers {isink0 isink1 isink2 isink3 itest vbn vbp vcn vct ten ten_b pd pd_b vcp isource0 isource1 pdd s0 s1 s2 s3 st}
+set sources {s0 s1 s2 s3 st}
 
 # Draw a mirror row and take each drain to its track. Returns the row, with
 # the drains' spans and the span of its live gates.
@@ -194,7 +203,7 @@ set y(tie_rail) [list [expr {[last_track $y(tracks_c)] + 0.44}] [expr {[last_tra
 # The PMOS block mirrors that stack downwards from its upper vdd rail
 set y(well) [expr {[last_track $y(tracks_n)] + 0.34}]
 set y(vdd_low) [list [expr {$y(well) + 0.3}] [expr {$y(well) + 1.3}]]
-set y(tracks_o) [tracks [expr {[lindex $y(vdd_low) 1] + 0.5}] {isource0 isource1 vbp vcn vct ten_b pd_b}]
+set y(tracks_o) [tracks [expr {[lindex $y(vdd_low) 1] + 0.5}] {isource0 isource1 vbp vcn vct ten_b pd_b pdd sbt s0 s1 s2 s3 st}]
 set y(cascode_p) [expr {[last_track $y(tracks_o)] + 0.65 + $tallest}]
 set y(stack_p) [expr {$y(cascode_p) + 1.55}]
 set y(tracks_p) [tracks [expr {$y(stack_p) + 0.8}] {p0 p1 pq}]
@@ -268,16 +277,22 @@ ntap_row [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] {*}$y(vdd_high)
 m1_box [expr {$pmos_end + 1.0}] [lindex $y(vdd_low) 0] [expr {$pmos_end + 1.8}] [lindex $y(vdd_high) 1]
 puts "layout: PMOS block from [format %.2f $well_left] to [format %.2f $well_right] um"
 
-# Draw the tracks, those of the pins out to their risers
+# Draw the tracks, those of the pins out to their risers; sbt joins the
+# pull-ups within the PMOS row
 dict for {net span} $nmos_spans {
-    m2_line {*}$span [track $y(tracks_n) $net]
+    if {$net in $sources} {
+        lappend span [dict get $riser_x $net]
+    }
+    m2_line [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] [track $y(tracks_n) $net]
 }
 dict for {net span} $pmos_spans {
     m2_line {*}$span [track $y(tracks_p) $net]
 }
 foreach {uses tracks} [list $upper $y(tracks_c) $lower $y(tracks_o)] {
     dict for {net span} $uses {
-        lappend span [dict get $riser_x $net]
+        if {[dict exists $riser_x $net]} {
+            lappend span [dict get $riser_x $net]
+        }
         m2_line [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] [track $tracks $net]
     }
 }
@@ -296,11 +311,14 @@ foreach net $risers {
     if {[dict exists $lower $net]} {
         lappend stops [track $y(tracks_o) $net]
     }
+    if {$net in $sources} {
+        lappend stops [track $y(tracks_n) $net]
+    }
     foreach stop $stops {
         via2 $x $stop
     }
     set low [expr {[tcl::mathfunc::min {*}$stops] - 0.15}]
-    if {$net eq "vct"} {
+    if {$net eq "vct" || $net in $sources} {
         paint_box m3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$stops] + 0.15}]
         continue
     }

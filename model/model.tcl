@@ -197,25 +197,33 @@ proc krevo::model::write_parameters {file parameters header} {
     close $channel
 }
 
-# Run the model in Icarus at a list of points and return its readings in uA
-# Each point is a code, vdd and temperature. A parameter file that the model
-# can't read stops it with $fatal, which ends the run with an error here.
-proc krevo::model::run {parameters points work label} {
+# Write a list of lines to a file, give it to the model in Icarus under the
+# plusarg option, and return what the model printed. A parameter file that
+# the model can't read stops it with $fatal, which ends the run with an
+# error here.
+proc krevo::model::session {parameters option lines work label} {
     variable root
-    variable outputs
     set vvp [file join $work model.vvp]
     if {![file exists $vvp]} {
         exec iverilog -g2012 -o $vvp [file join $root model krevo_bias.sv] [file join $root bench model_tb.sv]
     }
     set file [file join $work $label.points]
     set channel [open $file w]
-    foreach point $points {
-        puts $channel [join $point]
+    foreach line $lines {
+        puts $channel [join $line]
     }
     close $channel
-    if {[catch {exec vvp -n $vvp +krevo_params=$parameters +points=$file 2>@1} text]} {
-        error "the model stopped at its $label points: $text"
+    if {[catch {exec vvp -n $vvp +krevo_params=$parameters +$option=$file 2>@1} text]} {
+        error "the model stopped on [file tail $file]: $text"
     }
+    return $text
+}
+
+# Run the model at a list of points and return its readings in uA
+# Each point is a code, vdd and temperature.
+proc krevo::model::run {parameters points work label} {
+    variable outputs
+    set text [krevo::model::session $parameters points $points $work $label]
     set readings {}
     foreach line [split $text \n] {
         if {[lindex $line 0] ne "point"} {
@@ -237,24 +245,11 @@ proc krevo::model::run {parameters points work label} {
     return $readings
 }
 
-# Run the model's wake-ups in Icarus and return the wake time in ns of each
+# Run the model's wake-ups and return the wake time in ns of each
 # Each wake is a code and a standby flag, taken after a sleep long enough
 # for the core to settle. The answer maps "code flag" to the time.
 proc krevo::model::wakes {parameters wakes work} {
-    variable root
-    set vvp [file join $work model.vvp]
-    if {![file exists $vvp]} {
-        exec iverilog -g2012 -o $vvp [file join $root model krevo_bias.sv] [file join $root bench model_tb.sv]
-    }
-    set file [file join $work wakes.points]
-    set channel [open $file w]
-    foreach wake $wakes {
-        puts $channel [join $wake]
-    }
-    close $channel
-    if {[catch {exec vvp -n $vvp +krevo_params=$parameters +wakes=$file 2>@1} text]} {
-        error "the model stopped at its wake-ups: $text"
-    }
+    set text [krevo::model::session $parameters wakes $wakes $work wakes]
     set times {}
     foreach line [split $text \n] {
         if {[lindex $line 0] ne "wake"} {

@@ -15,7 +15,7 @@ Xcore vdd vss vpg vpg vng rs pdd pdd_b krevo_core
 Xrtrim rs vdd vss trim4 trim3 trim2 trim1 trim0 pdd_b krevo_rtrim
 Xstartup vdd vss vpg vng pdd krevo_startup
 Xcasgen vdd vss vpg vng vbn vcn vbp vcp pd pd_b pdd pdd_b krevo_casgen
-Xbank vdd vss vbn vcn vbp vcp ten ten_b pd pd_b
+Xbank vdd vss vbn vcn vbp vcp ten ten_b pd pd_b pdd
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_bank
 
 .ends krevo_bias

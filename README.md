@@ -7,21 +7,25 @@ The current is set by a constant-gm core with a degenerated PMOS pair (K = 16) o
 ## Block diagram
 
 ```
-  trim4..trim0 (vddd)                pd_n, test_en (vddd) -> krevo_inputs -> pd, pd_b, ten, ten_b
+  trim4..trim0 (vddd)     pd_n, standby, test_en (vddd) -> krevo_inputs -> pd, pd_b, pdd, pdd_b, ten, ten_b
         |                                                        |
   +-----+---------------+     +--------------------+ vbn vcn  +--+---------------------+
   | krevo_rtrim         |     | krevo_casgen       |--------->| krevo_bank             |--> isink0..3
   | rsil array at vdd,  |     | vng copy into vpd, |  vbp vcp | 4 cascoded sinks       |--> isource0, isource1
   | 5 PMOS switches,    |     | vbn diode at 4x,   |--------->| 2 cascoded sources     |--> itest
-  | 5 level shifters    |     | vcn, vcp           |          | replica, gate clamps   |
-  +-----+---------------+     +----^---------^-----+          +------------------------+
-        | rs                   vpg |         | vng
+  | 5 level shifters    |     | vcn, vcp           |          | replica, gate clamps,  |
+  +-----+---------------+     +----^---------^-----+          | standby pull-ups       |
+        | rs                   vpg |         | vng            +------------------------+
   +-----+---------------+          |         |
   | krevo_core          |----------+---------+
   | MP1 1x : MP2 16x    |
   | 8.7/16 um NMOS      |<--- inj, kick until the core conducts --- krevo_startup
   | mirror              |
   +---------------------+
+
+  pdd, high in deep power-down only: krevo_core, krevo_rtrim, krevo_startup, the generator's core-side copies
+      and the bank's standby pull-ups
+  pd, high in deep power-down and in standby: the generator's lines, the bank's clamps and the test_en gate
 ```
 
 ## Results
@@ -68,7 +72,8 @@ The wiring capacitance of the drawn macro adds about 165 ns to the wake-up, whic
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | analog supply and ground; the power rows bound the current into vdd |
-| pd_n | input, vddd level | low powers the macro down and clamps every bias gate; its rising edge starts the wake-up |
+| pd_n | input, vddd level | low powers the macro down; its rising edge starts the wake-up |
+| standby | input, vddd level | with pd_n low, high keeps the core and the trim array running while every output is off, for a short wake-up; low gives deep power-down, where every bias gate is clamped |
 | trim4..trim0 | input, vddd level | trim code, trim4 most significant; a higher code raises the current |
 | test_en | input, vddd level | turns on the itest replica; gated off inside the macro in power-down |
 | isink0..isink3 | output | 10 uA sinks, specified with the pin at 0.5 V |
@@ -108,6 +113,7 @@ Each configuration's [[fault]] entries apply a patch from tests/faults/ to a cop
 | rtrim_msb_tap.patch | the MSB trim switch drawn onto the rsil array two units early | trim_dnl, from the model's fitted segment shares |
 | controller_count_kept.patch | the wake-up count kept through a withdrawn request | logic_bench |
 | bank_dummy_open.patch | a dummy of the output bank left unconnected | LVS of krevo_bank |
+| startup_plain_pd.patch | the start-up cell left on the plain power-down signal, so that the core never starts when standby is raised in deep power-down | standby_start |
 
 ## Tools
 
