@@ -91,13 +91,14 @@ unit: netlists tables
 	tclsh tests/model.test
 
 # The macro's configuration runs beside the others, which run one at a time
-# on two cores, and each log is printed once its run is over
+# on two cores, and each log is printed once its run is over. The macro's
+# takes eight cores, since the others end well before it.
 signoff: netlists layout $(CONTROLLER)
 	@mkdir -p build/signoff-logs
 	@rm -f build/signoff-logs/*.log
 	@status=0; \
 	echo "signoff run signoff/krevo.toml (beside the others)"; \
-	signoff run -j 6 signoff/krevo.toml > build/signoff-logs/krevo.log 2>&1 & main=$$!; \
+	signoff run -j 8 signoff/krevo.toml > build/signoff-logs/krevo.log 2>&1 & main=$$!; \
 	for config in $(filter-out signoff/krevo.toml,$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \

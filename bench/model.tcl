@@ -15,12 +15,14 @@ set outputs $krevo::run::outputs
 set check_points {{1.14 0} {1.14 60} {1.26 0} {1.26 60}}
 set code_points {{7 1.14 60} {13 1.26 0} {22 1.14 0} {31 1.26 60}}
 
-# Run a transient of the whole macro and return the figures it prints
+# Start a transient of the whole macro in the background
 # The top is simulated as one cell, with its wiring, since the split leaves
 # would miss the wiring capacitance that the wake time depends on. The
-# sparse solver is used, as in the wakeup bench.
-proc transient {name sources measure names} {
-    global root work
+# sparse solver is used, as in the wakeup bench. Both transients run beside
+# the operating-point session, which leaves them alone until their figures
+# are read.
+proc transient_start {name sources measure} {
+    global root work running
     set top [krevo::run::top_include]
     set deck [file join $work $name.sp]
     set channel [open $deck w]
@@ -43,10 +45,20 @@ $measure
 .endc
 .end"
     close $channel
-    puts "model: $name transient"
-    if {[catch {exec ngspice -b $deck > [file join $work $name.log] 2>@1} message]} {
+    puts "model: $name transient started"
+    set channel [open |[list ngspice -b $deck > [file join $work $name.log] 2>@1] w]
+    dict set running $name $channel
+}
+
+# Wait for a transient to end and return the figures it prints
+proc transient_finish {name names} {
+    global work running
+    set channel [dict get $running $name]
+    dict unset running $name
+    if {[catch {close $channel} message]} {
         error "the $name transient failed: $message"
     }
+    puts "model: $name transient done"
     set channel [open [file join $work $name.log]]
     set text [read $channel]
     close $channel
@@ -73,9 +85,8 @@ let $name = (late - $start)*1e9
 print $name"
 }
 
-# Run the cold wake-up at code 16 with pd_n from a source, and return the
-# settle time
-proc wake_time {} {
+# Start the cold wake-up at code 16 with pd_n from a source
+proc wake_start {} {
     set sources "Vpdn pdn_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
 Vsb sb_in 0 0
 Vt4 t4 0 {vddd}
@@ -86,13 +97,18 @@ Vt0 t0 0 0"
     set measure "tran 1n 5u 0 10n
 linearize
 [settle_measure wake_ns 0.5001e-6 4.99e-6]"
-    return [dict get [transient wake $sources $measure wake_ns] wake_ns]
+    transient_start wake $sources $measure
 }
 
-# Run wake-ups from standby at codes 16, 0 and 31 and return their settle
-# times. standby rises at 0.5 us, and each code is set in standby at least
-# 2 us before its wake-up, so the core has settled on it.
-proc standby_times {} {
+# Return the cold wake-up's settle time
+proc wake_time {} {
+    return [dict get [transient_finish wake wake_ns] wake_ns]
+}
+
+# Start wake-ups from standby at codes 16, 0 and 31. standby rises at
+# 0.5 us, and each code is set in standby at least 2 us before its wake-up,
+# so the core has settled on it.
+proc standby_start {} {
     set sources "Vpdn pdn_in 0 pwl(0 0 3u 0 3.0002u {vddd} 5u {vddd} 5.0002u 0
 + 7.2u 0 7.2002u {vddd} 9.2u {vddd} 9.2002u 0 11.4u 0 11.4002u {vddd})
 Vsb sb_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
@@ -106,7 +122,12 @@ linearize
 [settle_measure standby16_ns 3.0001e-6 4.99e-6]
 [settle_measure standby0_ns 7.2001e-6 9.19e-6]
 [settle_measure standby31_ns 11.4001e-6 13.39e-6]"
-    set figures [transient standby $sources $measure {standby16_ns standby0_ns standby31_ns}]
+    transient_start standby $sources $measure
+}
+
+# Return the settle times of the wake-ups from standby
+proc standby_times {} {
+    set figures [transient_finish standby {standby16_ns standby0_ns standby31_ns}]
     return [dict create 16 [dict get $figures standby16_ns] 0 [dict get $figures standby0_ns] \
         31 [dict get $figures standby31_ns]]
 }
@@ -135,11 +156,14 @@ proc compare {file label points} {
     return $worst
 }
 
+set running [dict create]
 try {
-    # Read the fit points on transistors
+    # Start both transients, then read the fit points on transistors
     # The leaves are wired by the testbench, with an ammeter in the array pin
     # for the core current. The extraction holds capacitance only, so the
     # operating points equal those of the drawn top.
+    wake_start
+    standby_start
     set krevo::run::testbench krevo_tb_split
     set table {}
     foreach point [krevo::model::fit_points] {
@@ -218,6 +242,10 @@ try {
     puts [format "code_agree_pct = %.4f" $code_worst]
 } on error {message} {
     krevo::run::stop
+    dict for {name channel} $running {
+        catch {exec kill {*}[pid $channel]}
+        catch {close $channel}
+    }
     puts stderr "model: $message"
     exit 1
 }

@@ -48,7 +48,7 @@ Pins
      - pin at 0.5 V
      - 10 uA replica sink, off unless test_en
 
-The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. The pd_n, standby and test_en input stages and the trim bits' level shifters take these levels on vdd. None of them draws static current, the test_en stage draws none in power-down whatever level test_en holds, and an unpowered digital domain leaves pd_n and standby low, so the macro stays in deep power-down.
+The digital pins come from the radio's vddd domain, which can sit up to 0.24 V below vdd. The pd_n, standby and test_en input stages and the trim bits' level shifters take these levels on vdd. None of them draws static current with its input low, and the test_en stage draws none in power-down whatever level test_en holds. A high input at vddd 0.24 V below vdd leaves its stage's PMOS slightly on: the whole input leaf draws 46 nA in standby at fast (``signoff run signoff/krevo_inputs.toml``, 2026-12-26). An unpowered digital domain leaves pd_n and standby low, so the macro stays in deep power-down.
 
 Modes
 -----
@@ -66,7 +66,7 @@ Modes
      - either
      - enabled
      - everything, every output on
-     - ENABLED_TT at tt, code 16
+     - 119.3 uA at tt, code 16
      -
    * - low
      - low
@@ -83,7 +83,7 @@ Modes
 
 Inside the macro, the input stage derives two power-down signals: pd, high in both sleep modes, which clamps the generator's lines, the bank and the test_en gate, and pdd, high only in deep power-down, which stops the core, the trim array's level shifters and the start-up cell. In standby the bank also holds each sink's cascode source at vdd, so that the sinks pass no mirror leakage (at most 0.93 nA an output at fast).
 
-Standby can be raised or lowered at any time. Raised in deep power-down, it starts the core through the start-up cell: 3 us later the core carries at least 7.62 uA in every sample and corner, while every output stays under 0.93 nA (standby_start rows). Lowered in standby, it returns the macro to deep power-down, where the power-down current applies again (powerdown bench, whose fourth entry comes from standby). A code can be loaded in standby, and the controller counts a wake as short only once the core has run on that code for CORE_CYCLES edges (1.5 us).
+Standby can be raised or lowered at any time. Raised in deep power-down, it starts the core through the start-up cell: 3 us later the core carries at least 7.62 uA in every sample and corner, while every output stays under 0.93 nA (standby_start rows). Lowered in standby, it returns the macro to deep power-down, where the power-down current applies again: 0.170 uA at fast after that entry (powerdown bench, whose fourth entry comes from standby). A code can be loaded in standby, and the controller counts a wake as short only once the core has run on that code for CORE_CYCLES edges (1.5 us).
 
 Controller
 ----------
@@ -163,9 +163,9 @@ krevo_ctrl (rtl/krevo_ctrl.sv) is synthesisable SystemVerilog. It runs on vddd f
 
 A wake is short when, on the edge where pd_n rises, the core count has reached CORE_CYCLES. Reset holds pd_n, ready, test_en and standby low and sets the trim register to 16. The logic bench (``bench/logic.tcl``) checks the controller around the real-number model with each corner's parameters, and a reset test in Icarus counts unknown outputs after reset. Both report zero: no failed check and no unknown output (``signoff run signoff/krevo.toml``, logic rows).
 
-The controller goes through the kit's stock OpenROAD flow (``flow/run.tcl``) at 32 MHz with the slow and fast Liberty corners and a 5% derate. It routes with no violation, and its worst setup slack is FLOW_SETUP (slow) and its worst hold slack FLOW_HOLD (fast) (``signoff run signoff/krevo.toml``, flow rows).
+The controller goes through the kit's stock OpenROAD flow (``flow/run.tcl``) at 32 MHz with the slow and fast Liberty corners and a 5% derate. It routes with no violation, and its worst setup slack is 15.27 ns (slow) and its worst hold slack 0.109 ns (fast) (``signoff run signoff/krevo.toml``, flow rows).
 
-The controller's clock keeps running in power-down, so that the synchroniser can see a wake request. Its current is drawn from vddd, never from the macro's vdd, whose power-down row it would otherwise break. OpenSTA's ``report_power`` on the routed controller, with the clock at 32 MHz, wake_req low and the other inputs static, gives FLOW_CLOCK_FAST at the fast Liberty corner (1.32 V, -40 C) and FLOW_CLOCK_SLOW at the slow one (1.08 V, 125 C) (flow bench, same run). The power trace of that report adds each flop's unconditional clock-pin power to its state-dependent power, so read these figures as an upper bound. Budget your vddd supply for them, apart from the vdd figures below.
+The controller's clock keeps running in power-down, so that the synchroniser can see a wake request. Its current is drawn from vddd, never from the macro's vdd, whose power-down row it would otherwise break. OpenSTA's ``report_power`` on the routed controller, with the clock at 32 MHz, wake_req low and the other inputs static, gives 52.4 uA at the fast Liberty corner (1.32 V, -40 C) and 42.0 uA at the slow one (1.08 V, 125 C) (flow bench, same run). The power trace of that report adds each flop's unconditional clock-pin power to its state-dependent power, so read these figures as an upper bound. Budget your vddd supply for them, apart from the vdd figures below.
 
 Wake-up sequence
 ----------------
@@ -272,14 +272,14 @@ The trim is made once, at 27 C and 1.2 V, with the outputs loaded at their speci
 
 The search stops with an error when a reading is not a finite number between 2 and 20 uA, or when the chosen code is more than one step from 10 uA, which marks a part outside the trim reach.
 
-At typical, code 16 gives 9.97 uA, code 0 gives 8.25 uA and code 31 gives 12.30 uA (schematic, ``make plots``), a reach of -17.2% to +23.4%. The largest step is 1.59% (code 23 to 24), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs. The model bench measures how evenly the steps are spaced: no step departs from the mean step by more than 0.24 LSB at any corner (model fit on the extracted macro, ``trim_dnl`` row). The reach covers ss MOS with rsil bcs (18.0% low at code 16) and ff MOS with rsil wcs (13.7% high), as doc/crossings.rst reports.
+At typical, code 16 gives 9.97 uA, code 0 gives 8.25 uA and code 31 gives 12.30 uA (schematic, ``make plots``), a reach of -17.2% to +23.4%. The largest step is 1.59% (code 23 to 24), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs. The model bench measures how evenly the steps are spaced: no step departs from the mean step by more than 0.24 LSB at any corner (model fit on the extracted macro, ``trim_dnl`` row). The reach covers ss MOS with rsil bcs (18.2% low at code 16) and ff MOS with rsil wcs (13.7% high), as doc/crossings.rst reports.
 
 .. image:: trim_codes.png
 
 Characteristics
 ---------------
 
-The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Every figure in the table comes from ``signoff run signoff/krevo.toml`` on 2026-12-25, on the extracted macro and leaves, split by corner from that run's own folders. Matching runs at tt alone and the power-down current at fast alone, as the specification asks. A blank cell was not run.
+The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs, 1.08 V, -40 C, vddd 1.32 V) and fast (ff, rsil bcs, 1.32 V, 85 C, vddd 1.08 V). Every figure in the table comes from ``signoff run signoff/krevo.toml`` on 2026-12-26, on the extracted macro and leaves, split by corner from that run's own folders. Matching runs at tt alone and the power-down current at fast alone, as the specification asks, and the standby current is bounded at tt, as the enabled current is. A run of the match bench with 60 samples (``signoff sim signoff/krevo.toml match --corner tt --samples 60``, 2026-12-26) gives a sigma of 0.48% for the sinks and 0.39% for the sources, so the 0.5% stretch goal holds over 60 samples as well as over the 30 that the sign-off draws. A blank cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -292,27 +292,27 @@ The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs
      - Limit
    * - Untrimmed output error
      - code 16, worst of six outputs against 10 uA
-     - 0.32%
-     - 14.53%
-     - 17.61%
+     - 0.29%
+     - 14.36%
+     - 17.46%
      - 5% at tt, 30%
    * - Trimmed output error
      - trimmed at 27 C and 1.2 V; 30 samples at tt, 10 at slow and fast
-     - 1.71%
-     - 1.90%
-     - 1.76%
+     - 1.97%
+     - 1.44%
+     - 1.27%
      - 3%
    * - Trimmed output error over supply and temperature
      - trimmed at 27 C and 1.2 V, then -40 to 85 C, 1.08 to 1.32 V
-     - 3.82%
-     - 3.95%
-     - 5.09%
+     - 3.90%
+     - 4.12%
+     - 5.08%
      - 12%
    * - Output movement over supply
      - 1.08 to 1.32 V, codes 16 and 31
      - 2.05%
-     - 2.50%
-     - 2.08%
+     - 2.47%
+     - 2.05%
      - 3%
    * - Largest trim step departure
      - from the model's fitted segment shares
@@ -328,22 +328,28 @@ The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs
      - 1%
    * - Source matching
      - sigma of isource0 against isource1, 30 samples, untrimmed
-     - 0.41%
+     - 0.46%
      -
      -
      - 1%
    * - Enabled supply current into vdd
      - code 16, sourced current included
-     - 119.4 uA
+     - 119.3 uA
      - 102.9 uA
-     - 139.9 uA
+     - 139.7 uA
      - 190 uA at tt
    * - Power-down supply current into vdd
-     - worst of three entries into power-down
+     - worst of four entries into deep power-down
      -
      -
-     - 0.167 uA
+     - 0.173 uA
      - 0.5 uA at fast
+   * - Standby supply current into vdd
+     - code 16, from a transient
+     - 34.4 uA
+     - 30.0 uA
+     - 40.2 uA
+     - 40 uA at tt
    * - Core loop gain peak
      - loop broken at the mirror gate
      - 0.376
@@ -354,20 +360,38 @@ The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs
      - 1 us and 1 ms ramps, code 0, 10 samples, lowest
      - 8.62 uA
      - 7.62 uA
-     - 9.93 uA
+     - 9.94 uA
      - at least 5 uA
    * - Injector current once released
      - 1 us and 1 ms ramps, code 0, 10 samples, highest
-     - 0.29 nA
+     - 0.28 nA
      - 0.0004 nA
-     - 16.0 nA
+     - 15.6 nA
      - 100 nA
    * - Lowest output after a supply ramp
      - 1 us and 1 ms ramps, code 0, 10 samples
-     - 8.08 uA
+     - 8.07 uA
      - 6.85 uA
-     - 9.60 uA
+     - 9.58 uA
      - at least 5 uA
+   * - Core current in standby
+     - 3 us after standby rises in deep power-down, and after a 1 us ramp in standby, 10 samples, lowest
+     - 8.62 uA
+     - 7.62 uA
+     - 9.94 uA
+     - at least 5 uA
+   * - Outputs in standby
+     - the same two starts, highest output, 10 samples
+     - 0.09 nA
+     - 0.46 nA
+     - 0.93 nA
+     - 10 nA
+   * - Injector current in standby
+     - the same two starts, 10 samples, highest
+     - 0.28 nA
+     - 0.0004 nA
+     - 15.6 nA
+     - 100 nA
    * - MSB trim switch resistance
      - in units of one rsil segment
      - 0.052
@@ -387,9 +411,9 @@ The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, rsil wcs
      - 0.46%
      - 3%
 
-The wake-up figures are in the table under Wake-up sequence, and the controller's in its own section. Without mismatch, the schematic figures lie within 0.1% of these, and the mismatch figures differ by the draws, as README.md explains.
+The wake-up figures are in the tables under Wake-up sequence and Standby sequence, and the controller's in its own section.
 
-The specification's supply row counts the current into vdd alone. The controller's clock current on vddd (up to 38.8 uA, see Controller) is not part of it.
+The specification's supply row counts the current into vdd alone. The controller's clock current on vddd (up to 52.4 uA, see Controller) is not part of it.
 
 Real-number model
 -----------------
@@ -464,7 +488,7 @@ Its wake times are the transistors' own at code 16 and the corner of its paramet
 Typical curves
 --------------
 
-At typical and code 16 the untrimmed output falls steadily with temperature, from 10.27 uA at -40 C to 9.81 uA at 85 C, and it rises with the supply by 1.5% to 2.0% from 1.08 to 1.32 V, depending on the temperature (schematic, ``make plots``).
+At typical and code 16 the untrimmed output falls steadily with temperature, from 10.28 uA at -40 C to 9.80 uA at 85 C, and it rises with the supply by 1.5% to 2.0% from 1.08 to 1.32 V, depending on the temperature (schematic, ``make plots``).
 
 .. image:: current_temperature.png
 
@@ -475,7 +499,7 @@ The plots come from ``make plots`` (doc/plots.tcl), which runs ngspice on the sc
 Layout
 ------
 
-The macro is 482.7 um by 230.0 um (111,014 um2, bounding box). The areas below and the rule figures come from ``signoff run signoff/krevo_bias.toml`` on 2026-12-25, on the drawn layout. The leaves are stacked, the output bank at the bottom and the input stages at the top, with a routing channel between each two, and every pin leaves on a column at the left edge, where the macro's pins are labelled at the top. The leaves take 31,700 um2 together, and the floorplan has not been compacted yet.
+The macro is 485.1 um by 240.8 um (116,805 um2, bounding box). The areas below and the rule figures come from ``signoff run signoff/krevo_bias.toml`` on 2026-12-26, on the drawn layout. The leaves are stacked, the output bank at the bottom and the input stages at the top, with a routing channel between each two, and every pin leaves on a column at the left edge, where the macro's pins are labelled at the top. The leaves take 34,032 um2 together, and the floorplan has not been compacted yet.
 
 .. image:: layout.png
 
@@ -492,16 +516,16 @@ The macro is 482.7 um by 230.0 um (111,014 um2, bounding box). The areas below a
      - 10,433 um2
      - 116 rsil units in one row with a tie ring, five PMOS switches, level shifters
    * - krevo_bank
-     - 10,604 um2
-     - common-centroid sink and source rows with cascodes and dummies
+     - 12,526 um2
+     - common-centroid sink and source rows with cascodes and dummies, standby pull-ups
    * - krevo_casgen
-     - 3,016 um2
-     - vpd copies beside their diode, cascode bias diodes
+     - 3,276 um2
+     - vpd copies beside their diode, cascode bias diodes, the standby copies
    * - krevo_startup
      - 563 um2
      - sense copy, pull-up, injector
    * - krevo_inputs
-     - 181 um2
-     - pd_n and test_en stages
+     - 334 um2
+     - pd_n, standby and test_en stages
 
-Every leaf and the top pass the kit's DRC and LVS in their own configurations (``signoff run signoff/krevo_bias.toml`` and each leaf's configuration, 2026-12-25). The project's own rule measure finds every N+ area within 8.74 um of a substrate tie (LU.b asks 20 um) and no wide-metal spacing below its rule, with 0.005 um of margin at the closest point.
+Every leaf and the top pass the kit's DRC and LVS in their own configurations (``signoff run signoff/krevo_bias.toml`` and each leaf's configuration, 2026-12-26). The project's own rule measure finds every N+ area within 8.74 um of a substrate tie (LU.b asks 20 um) and no wide-metal spacing below its rule, with 0.005 um of margin at the closest point.
