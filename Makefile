@@ -28,7 +28,7 @@ netlists: $(NETLISTS) $(SPLIT)
 # The top with ammeters for the benches that read the core and injector
 # currents, written from the top netlist so that it wires the leaves as the
 # top does
-$(SPLIT): netlist/krevo_bias.spice bench/split.tcl $(NETLISTS)
+$(SPLIT): netlist/krevo_bias.spice netlist/read.tcl bench/split.tcl $(NETLISTS)
 	tclsh bench/split.tcl
 
 build/xschem/%.spice: design/%.sch design/%.sym
@@ -59,7 +59,7 @@ $(LAYOUTS): build/layout/%.gds: build/xschem/%.spice
 # Each leaf's script writes CELL.gds into the folder that Magic runs in.
 # Magic exits with 0 even when a script stops on an error, and waits at its
 # prompt unless stdin is closed, so the rule closes stdin and checks the GDS.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/block.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/block.tcl netlist/read.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null

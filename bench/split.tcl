@@ -10,6 +10,7 @@
 # top does.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root netlist read.tcl]
 set top [file join $root netlist krevo_bias.spice]
 set output [file join $root build bench krevo_split.spice]
 if {[llength $argv] == 1} {
@@ -35,40 +36,13 @@ set variants {
     }
 }
 
-# Read a file's lines with continuations joined
-proc read_lines {file} {
-    set channel [open $file]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
-    return $lines
-}
-
-# Read a leaf's port list from its netlist
-proc leaf_ports {cell} {
-    global root
-    set file [file join $root build xschem $cell.spice]
-    foreach line [read_lines $file] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    error "split: $file has no .subckt $cell"
-}
-
 # Copy the top under a new name, moving each listed port onto its new net
 proc variant {name moves exposed} {
-    global top
+    global root top
     set body {}
     set done {}
     set inside 0
-    foreach line [read_lines $top] {
+    foreach line [netlist_lines $top] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq "krevo_bias"} {
@@ -87,7 +61,7 @@ proc variant {name moves exposed} {
                 continue
             }
             set cell [lindex $words end]
-            set ports [leaf_ports $cell]
+            set ports [subckt_ports [file join $root build xschem $cell.spice] $cell]
             set index [lsearch -exact $ports $port]
             if {$index < 0} {
                 error "split: $cell has no port $port"

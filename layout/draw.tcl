@@ -4,6 +4,8 @@
 # 0.3 um (Metal1) and 0.39 um (Metal2 and up) except on the supply rails, so
 # the wide-metal spacing applies only to the rails.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] netlist read.tcl]
+
 # Diffusion region between gates, and the strips over it
 set sd_length 0.38
 set strip_width 0.24
@@ -36,14 +38,6 @@ proc paint_box {layer x1 y1 x2 y2} {
 
 proc m1_box {x1 y1 x2 y2} {
     paint_box m1 $x1 $y1 $x2 $y2
-}
-
-# Read a netlist's lines, each with its continuation lines joined
-proc netlist_lines {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    return [split [string map {"\n+" " "} $text] \n]
 }
 
 # Read w, l and ng of each kit MOS in a netlist, in um, by instance name

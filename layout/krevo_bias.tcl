@@ -14,16 +14,6 @@ set supply_width 1.0
 set channel_margin 1.2
 set column_gap 2.0
 
-# Read a subcircuit's port list from a netlist
-proc subckt_ports {file name} {
-    foreach line [netlist_lines $file] {
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> ports]} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    error "subckt_ports: $file has no .subckt $name"
-}
-
 # Read the top's instances: name, cell and the net on each port
 proc top_instances {file name} {
     set instances [dict create]
