@@ -214,7 +214,7 @@ The crossings in doc/crossings.rst run the same bench where the specification's 
 Standby sequence
 ----------------
 
-#. Raise standby_mode while the macro sleeps. The controller raises standby one clock edge later, the start-up cell starts the core, and vdd draws 34.4 uA at tt (30.0 uA at slow, 40.2 uA at fast, code 16). Every output stays off.
+#. Raise standby_mode while the macro sleeps. The controller raises standby one clock edge later, the start-up cell starts the core, and vdd draws 34.4 uA at tt (30.0 uA at slow, 40.2 uA at fast, code 16, extracted layout, standby bench in the table below). Every output stays off.
 #. Load a new code, if needed, at least 1.5 us before the next wake, so that the core has settled on it. The controller checks this with its core count, and otherwise raises ready only after the full 48 edges.
 #. Raise wake_req. pd_n rises as from deep power-down, the generator and the bank are released, and every output is within 1% no more than 262.5 ns later at any code and sign-off corner.
 #. ready rises 16 clock edges (0.5 us) after pd_n. At that moment every output has been settled to 1% for at least 237.5 ns.
@@ -483,7 +483,7 @@ The model leaves out the following:
 - cross terms between supply, temperature and code, beyond what the product of the three factors gives
 - anything outside 1.08 to 1.32 V and -40 to 85 C, where no point was fitted
 
-Its wake times are the transistors' own at code 16 and the corner of its parameter file. At other codes it scales them by the core current, which the transistors follow only in part. Against the wakeup bench on the extracted macro it lies within 1% at code 16. At code 0 it is 7% to 20% long (809, 912 and 588 ns against 758.5, 829.5 and 488.5 ns at tt, slow and fast), and at code 31 it runs from 13% long at tt to 31% short at fast (545, 617 and 394 ns against 483.5, 668.5 and 569.5 ns). The standby wake hardly depends on the code in the transistors, so there the scaling is off by more: the model bench puts the model 5.1% to 8.8% long at code 0 and 19.6% to 20.5% short at code 31 at the three corners (``make model-params``, 2026-12-26). Use the model to sequence the radio, and use the transistor figures under Wake-up sequence and Standby sequence for timing margins.
+Its wake times are the transistors' own at code 16 and the corner of its parameter file. At other codes it scales them by the core current, which the transistors follow only in part. Against the wakeup bench on the extracted macro it lies within 1% at code 16. At code 0 it is 7% to 20% long (809, 912 and 588 ns against 758.5, 829.5 and 488.5 ns at tt, slow and fast), and at code 31 it runs from 13% long at tt to 31% short at fast (545, 617 and 394 ns against 483.5, 668.5 and 569.5 ns). The standby wake hardly depends on the code in the transistors, so there the scaling is off by more: the model bench puts the model 5.1% to 8.8% long at code 0 and 19.6% to 20.5% short at code 31 against the extracted macro at the three corners (``make model-params``, 2026-12-26). Use the model to sequence the radio, and use the transistor figures under Wake-up sequence and Standby sequence for timing margins.
 
 Typical curves
 --------------

@@ -79,7 +79,7 @@ MP1's 32 fingers of 63.4 um were off the grid as well (1.98125 um). The core lay
 Bench slips
 -----------
 
-ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The wakeup bench's ready margin first started its running minimum at 1 ns, so every code printed ready_margin_ns = 1 on the first schematic run (``signoff sim signoff/krevo.toml wakeup --corner tt --schematic``). It now starts at 1e9 ns. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic.
+ngspice reads a space-separated list such as ``-9.7e-6 -9.7e-6`` as a subtraction, so the wakeup bench first summed four negative sink currents and printed a final error of 290%. Each value in a compose or wrdata list is now in parentheses. The startup bench first lost its saved device currents at the reset between its two ramps, and now saves them again. The first trim array named a base segment and the LSB unit alike (R0_0), which ngspice refused. The segments are now RB and RU. When the output ammeters moved into the fixture, the psr deck's measures kept the old names (i(v.xtb.visink0)), so every psr run at slow gave no value (``signoff sim signoff/krevo.toml psr --corner slow``). They now read i(v.xtb.xfix.visink0), and the deck sweeps the supply at DC. The wakeup bench's ready margin first started its running minimum at 1 ns, so every code printed ready_margin_ns = 1 on the first schematic run (``signoff sim signoff/krevo.toml wakeup --corner tt --schematic``). It now starts at 1e9 ns. The trim array's unit test still expected dummies and switches at vss from before the array moved to vdd, and failed until its expectations followed the schematic. The crossing runner first opened each run as a pipe for reading with its output sent to a log, which Tcl refuses ("standard output was redirected"), so ``make crossings`` stopped at its first run. It now reads each run's output and copies it into the log.
 
 The controller in the wake-up bench
 -----------------------------------
@@ -103,7 +103,7 @@ Once the standby mode was drawn, the wakeup bench on the extracted macro at tt t
 Generator release from standby
 ------------------------------
 
-The first standby kept only the core running, with the whole generator clamped as in deep power-down. A scratch probe of the schematic at code 0 then woke in 394 ns at tt, 402 ns at slow and 376 ns at fast. At the release, MNK's and MNP's drains came up from their clamps and kicked vng by about 10 mV through their gate capacitance, and the core's recovery left a 1.3% overshoot that set the settle time. MNK, MNP and MPB now stay on in standby: MPB is halved and feeds its own cascode diode (vcnk) that only MNK's cascode uses, and MNPF, the vcp pull's foot, opens only in deep power-down. The bank's cascode diode gets a copy of its own on vpd (MPE into MNW), which is clamped with the bank. A scratch probe put the kick on vng at about 0.1 mV, and the standby wake on the extracted macro is 261.5 ns at tt, 256.5 ns at slow and 262.5 ns at fast (``signoff sim signoff/krevo.toml standby --corner C``, 2026-12-26). The standby current is 34.4 uA at tt.
+The first standby kept only the core running, with the whole generator clamped as in deep power-down. A scratch probe of the schematic at code 0 then woke in 394 ns at tt, 402 ns at slow and 376 ns at fast. At the release, MNK's and MNP's drains came up from their clamps and kicked vng by about 10 mV through their gate capacitance, and the core's recovery left a 1.3% overshoot that set the settle time. MNK, MNP and MPB now stay on in standby: MPB is halved and feeds its own cascode diode (vcnk) that only MNK's cascode uses, and MNPF, the vcp pull's foot, opens only in deep power-down. The bank's cascode diode gets a copy of its own on vpd (MPE into MNW), which is clamped with the bank. A scratch probe put the kick on vng at about 0.1 mV, and the standby wake on the extracted macro is 261.5 ns at tt, 256.5 ns at slow and 262.5 ns at fast, with 34.4 uA of standby current at tt (``signoff sim signoff/krevo.toml standby --corner C``, 2026-12-26).
 
 Output leakage in standby
 -------------------------

@@ -1,6 +1,6 @@
 # Krevo
 
-Krevo is a trimmed bias hard macro for a low-power 2.4 GHz transceiver on IHP SG13G2. It delivers four 10 uA sinks and two 10 uA sources to the LNA, mixer, VCO buffer and baseband, and it wakes from deep power-down to within 1% in well under 1.5 us, or from standby, where the core keeps running on about 34 uA, in under 0.3 us, so the radio can sleep between packets. Every analog device is sg13_lv MOS or rsil on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The devices are sized by gm/Id from lookup tables that a Tcl script builds from ngspice sweeps of the kit's typical models, with a long-channel set for L from 1 to 16 um.
+Krevo is a trimmed bias hard macro for a low-power 2.4 GHz transceiver on IHP SG13G2. It delivers four 10 uA sinks and two 10 uA sources to the LNA, mixer, VCO buffer and baseband, and it wakes from deep power-down to within 1% in well under 1.5 us, or from standby, where the core keeps running on about 34 uA, in under 0.3 us (extracted layout, see Results), so the radio can sleep between packets. Every analog device is sg13_lv MOS or rsil on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The devices are sized by gm/Id from lookup tables that a Tcl script builds from ngspice sweeps of the kit's typical models, with a long-channel set for L from 1 to 16 um.
 
 The current is set by a constant-gm core with a degenerated PMOS pair (K = 16) over a long NMOS mirror, whose resistor is a five-bit trimmed rsil array at vdd with PMOS shorting switches. A wide-swing cascode generator copies the core current from the degenerated branch into four gate voltages, and a cascoded bank copies it to the outputs and to a replica, itest, that the trim procedure measures. Each block is drawn in its own Magic script, and a top script places and wires them into the macro, which is extracted and signed off as a whole.
 
