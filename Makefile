@@ -4,14 +4,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank
+CELLS := krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank krevo_ptat
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SPLIT := build/bench/krevo_split.spice
 TABLES := build/gmid/nmos.grid build/gmid/pmos.grid build/gmid/long/nmos.grid build/gmid/long/pmos.grid
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := krevo_bank krevo_inputs krevo_casgen krevo_startup krevo_core krevo_rtrim
+DRAWN := krevo_bank krevo_inputs krevo_casgen krevo_startup krevo_core krevo_rtrim krevo_ptat
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 # xschem wants a .xschem folder in HOME, so it gets one of its own under build/.
@@ -59,7 +59,7 @@ $(LAYOUTS): build/layout/%.gds: build/xschem/%.spice
 # Each leaf's script writes CELL.gds into the folder that Magic runs in.
 # Magic exits with 0 even when a script stops on an error, and waits at its
 # prompt unless stdin is closed, so the rule closes stdin and checks the GDS.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/block.tcl netlist/read.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/block.tcl layout/resistors.tcl netlist/read.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null

@@ -28,7 +28,7 @@ module krevo_ctrl_tb;
 
     real vdd  = 1.2;
     real temp = 27.0;
-    real isink0, isink1, isink2, isink3, isource0, isource1, itest;
+    real isink0, isink1, isink2, isink3, isource0, isource1, itest, iptat;
 
     int  failures = 0;
     bit  watching = 1'b0;
@@ -43,6 +43,8 @@ module krevo_ctrl_tb;
     real at_code0 [0:OUTPUTS-1];
     real at_code16 [0:OUTPUTS-1];
     real at_code31 [0:OUTPUTS-1];
+    real ptat_at_ready;
+    real ptat_at_code0, ptat_at_code16, ptat_at_code31;
 
     krevo_ctrl #(
         .WAKE_CYCLES    (WAKE_CYCLES),
@@ -63,7 +65,8 @@ module krevo_ctrl_tb;
         .isink3   (isink3),
         .isource0 (isource0),
         .isource1 (isource1),
-        .itest    (itest)
+        .itest    (itest),
+        .iptat    (iptat)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -118,6 +121,7 @@ module krevo_ctrl_tb;
             #0.001;
             ready_rises++;
             for (int k = 0; k < OUTPUTS; k++) at_ready[k] = output_value(k);
+            ptat_at_ready = iptat;
             if (watching && pd_rise >= 0.0) begin
                 real cycles;
                 cycles = (ready_rise - pd_rise) / PERIOD;
@@ -156,6 +160,7 @@ module krevo_ctrl_tb;
         for (int k = 0; k < OUTPUTS; k++)
             check(output_value(k) == 0.0,
                   $sformatf("%s carries %g A %s", model.output_name(k), output_value(k), when));
+        check(iptat == 0.0, $sformatf("iptat carries %g A %s", iptat, when));
     endtask
 
     // Raise the request and wait for pd_n
@@ -229,9 +234,12 @@ module krevo_ctrl_tb;
                   $sformatf("%s is %g A when ready rises, final %g A", model.output_name(k),
                             at_ready[k], final_value));
         end
+        check(iptat > 0.0, $sformatf("iptat carries no current %0.0f ns after ready", SETTLE));
+        check(ptat_at_ready >= iptat - TOLERANCE * iptat && ptat_at_ready <= iptat + TOLERANCE * iptat,
+              $sformatf("iptat is %g A when ready rises, final %g A", ptat_at_ready, iptat));
         if (failures == checked)
-            $display("ctrl: outputs at ready within %0.0f%% of their final values (isink0 %0.4f uA, itest %0.4f uA)",
-                     100.0 * TOLERANCE, 1e6 * isink0, 1e6 * itest);
+            $display("ctrl: outputs at ready within %0.0f%% of their final values (isink0 %0.4f uA, itest %0.4f uA, iptat %0.4f uA)",
+                     100.0 * TOLERANCE, 1e6 * isink0, 1e6 * itest, 1e6 * iptat);
     endtask
 
     // Withdraw the request after the controller has counted some cycles
@@ -293,7 +301,9 @@ module krevo_ctrl_tb;
     // Change standby while awake and check that nothing else moves
     task automatic toggle_standby_awake(input logic value);
         real awake_values [0:OUTPUTS-1];
+        real awake_ptat;
         for (int k = 0; k < OUTPUTS; k++) awake_values[k] = output_value(k);
+        awake_ptat = iptat;
         set_standby_mode(value);
         repeat (4) @(negedge clk);
         check(pd_n === 1'b1 && ready === 1'b1,
@@ -301,6 +311,7 @@ module krevo_ctrl_tb;
         for (int k = 0; k < OUTPUTS; k++)
             check(output_value(k) == awake_values[k],
                   $sformatf("%s moved when standby went to %b while awake", model.output_name(k), value));
+        check(iptat == awake_ptat, $sformatf("iptat moved when standby went to %b while awake", value));
     endtask
 
     // Copy the settled outputs at one code
@@ -312,6 +323,11 @@ module krevo_ctrl_tb;
                 default: at_code31[k] = output_value(k);
             endcase
         end
+        case (code)
+            0:  ptat_at_code0 = iptat;
+            16: ptat_at_code16 = iptat;
+            default: ptat_at_code31 = iptat;
+        endcase
     endtask
 
     // Stop a hung run
@@ -379,6 +395,12 @@ module krevo_ctrl_tb;
             check(at_code31[k] > at_code16[k] && at_code16[k] > at_code0[k],
                   $sformatf("%s does not rise with the trim code", model.output_name(k)));
         end
+
+        // Hold iptat, which has a loop of its own, at every code
+        $display("ctrl: iptat %0.4f, %0.4f, %0.4f uA at codes 0, 16, 31",
+                 1e6 * ptat_at_code0, 1e6 * ptat_at_code16, 1e6 * ptat_at_code31);
+        check(ptat_at_code0 == ptat_at_code16 && ptat_at_code16 == ptat_at_code31,
+              "iptat moves with the trim code");
 
         // Turn the test output off while awake
         set_test_mode(1'b0);

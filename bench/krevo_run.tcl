@@ -192,8 +192,9 @@ proc krevo::run::simulate {code testEnable {supply 1.2} {digital 1.2} {temperatu
     set text [command op]
     check_temperature $text $temperature
 
-    set names itest_ua
+    set names {itest_ua iptat_ua}
     command "let itest_ua = -i(v.xtb.xfix.vitest)*1e6"
+    command "let iptat_ua = -i(v.xtb.xfix.viptat)*1e6"
     foreach name $outputs {
         if {[string match isink* $name]} {
             command "let ${name}_ua = -i(v.xtb.xfix.v$name)*1e6"

@@ -21,12 +21,13 @@ Xbuf_te test_en 0 vddd 0 sg13g2_buf_1
 Xbuf_sb standby 0 vddd 0 sg13g2_buf_1
 
 Xloop vdd 0 pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
-+ sink0 sink1 sink2 sink3 source0 source1 test vpgm vpg krevo_loop
++ sink0 sink1 sink2 sink3 source0 source1 test ptat vpgm vpg krevo_loop
 Vsink sink0 0 0.5
 Rsink1 sink1 sink0 1k
 Rsink2 sink2 sink0 1k
 Rsink3 sink3 sink0 1k
 Rtest test sink0 1k
+Rptat ptat sink0 1k
 Vsource vdd source0 0.5
 Rsource1 source1 source0 1k
 

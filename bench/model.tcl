@@ -40,7 +40,7 @@ Vten ten_in 0 0
 Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
-+ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) i(v.xtb.xfix.viptat)
 $measure
 .endc
 .end"
@@ -71,9 +71,9 @@ proc transient_finish {name names} {
 
 # Write the measure of the last time that an output lies outside 1% of its
 # value at the window's end, from the release at start to the end at stop
-proc settle_measure {name start stop} {
+proc settle_measure {name start stop {pins {visink0 visink1 visink2 visink3 visource0 visource1}}} {
     return "let late = 0
-foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+foreach pin $pins
   let current = i(v.xtb.xfix.\$pin)
   meas tran final find i(v.xtb.xfix.\$pin) at=$stop
   let last = vecmax((abs(current/final - 1) gt 0.01)*(time ge $start)*(time le $stop)*time)
@@ -96,13 +96,17 @@ Vt1 t1 0 0
 Vt0 t0 0 0"
     set measure "tran 1n 5u 0 10n
 linearize
-[settle_measure wake_ns 0.5001e-6 4.99e-6]"
+[settle_measure wake_ns 0.5001e-6 4.99e-6]
+[settle_measure ptat_wake_ns 0.5001e-6 4.99e-6 viptat]"
     transient_start wake $sources $measure
 }
 
-# Return the cold wake-up's settle time
-proc wake_time {} {
-    return [dict get [transient_finish wake wake_ns] wake_ns]
+# Return the settle times of the cold wake-up, the outputs' and iptat's
+proc wake_times {} {
+    set figures [transient_finish wake {wake_ns ptat_wake_ns}]
+    puts [format "model: cold wake-up at code 16, outputs settle in %.1f ns, iptat in %.1f ns" \
+        [dict get $figures wake_ns] [dict get $figures ptat_wake_ns]]
+    return $figures
 }
 
 # Start wake-ups from standby at codes 16, 0 and 31. standby rises at
@@ -120,6 +124,7 @@ Vt0 t0 0 pwl(0 0 9.3u 0 9.3002u {vddd})"
     set measure "tran 1n 13.4u 0 10n
 linearize
 [settle_measure standby16_ns 3.0001e-6 4.99e-6]
+[settle_measure ptat_standby16_ns 3.0001e-6 4.99e-6 viptat]
 [settle_measure standby0_ns 7.2001e-6 9.19e-6]
 [settle_measure standby31_ns 11.4001e-6 13.39e-6]"
     transient_start standby $sources $measure
@@ -127,28 +132,30 @@ linearize
 
 # Return the settle times of the wake-ups from standby
 proc standby_times {} {
-    set figures [transient_finish standby {standby16_ns standby0_ns standby31_ns}]
+    set figures [transient_finish standby {standby16_ns standby0_ns standby31_ns ptat_standby16_ns}]
+    puts [format "model: standby wake-up at code 16, outputs settle in %.1f ns, iptat in %.1f ns" \
+        [dict get $figures standby16_ns] [dict get $figures ptat_standby16_ns]]
     return [dict create 16 [dict get $figures standby16_ns] 0 [dict get $figures standby0_ns] \
-        31 [dict get $figures standby31_ns]]
+        31 [dict get $figures standby31_ns] iptat [dict get $figures ptat_standby16_ns]]
 }
 
 # Compare the model with the transistors at a list of points
 # Each point is the model's code, the transistors' code, vdd and temperature.
-proc compare {file label points} {
-    global work outputs
+proc compare {file label points names} {
+    global work
     set worst -1.0
     set readings [krevo::model::run $file [lmap point $points {lreplace $point 1 1}] $work $label]
     foreach reading $readings point $points {
         lassign $point model_code code supply temperature
         set result [krevo::run::simulate $code 0 $supply 1.2 $temperature]
         set transistors [dict create]
-        foreach name $outputs {
+        foreach name $names {
             dict set transistors $name [dict get $result ${name}_ua]
         }
-        lassign [krevo::model::worst_difference $reading $transistors $outputs] difference name
-        puts [format "model: %s, code %2d (model %2d) %.2f V %3.0f C, worst %s %.4f uA against %.4f uA, %.3f %%" \
+        lassign [krevo::model::worst_difference $reading $transistors $names] difference name
+        puts [format "model: %s, code %2d (model %2d) %.2f V %3.0f C, worst %s %.4f uA against %.4f uA, %.3f %%, iptat %.4f uA against %.4f uA" \
             $label $code $model_code $supply $temperature $name [dict get $reading $name] \
-            [dict get $transistors $name] $difference]
+            [dict get $transistors $name] $difference [dict get $reading iptat] [dict get $result iptat_ua]]
         if {$difference > $worst} {
             set worst $difference
         }
@@ -169,18 +176,21 @@ try {
     foreach point [krevo::model::fit_points] {
         lassign $point code supply temperature
         set result [krevo::run::simulate $code 1 $supply 1.2 $temperature]
-        set entry [dict create core_ua [dict get $result core_ua] itest [dict get $result itest_ua]]
+        set entry [dict create core_ua [dict get $result core_ua] itest [dict get $result itest_ua] \
+            iptat [dict get $result iptat_ua]]
         foreach name $outputs {
             dict set entry $name [dict get $result ${name}_ua]
         }
         dict set table [krevo::model::key $code $supply $temperature] $entry
-        puts [format "model: fit point code %2d %.2f V %4.0f C core %.4f uA itest %.4f uA" \
-            $code $supply $temperature [dict get $entry core_ua] [dict get $entry itest]]
+        puts [format "model: fit point code %2d %.2f V %4.0f C core %.4f uA itest %.4f uA iptat %.4f uA" \
+            $code $supply $temperature [dict get $entry core_ua] [dict get $entry itest] [dict get $entry iptat]]
     }
 
-    # Fit and write the parameters, with both wake times at code 16
+    # Fit and write the parameters, with the wake times at code 16
     set standby [standby_times]
-    set parameters [krevo::model::fit $table [wake_time] [dict get $standby 16]]
+    set wake [wake_times]
+    set parameters [krevo::model::fit $table [dict get $wake wake_ns] [dict get $standby 16] \
+        [dict get $wake ptat_wake_ns] [dict get $standby iptat]]
     set file [file join $work krevo_bias.par]
     krevo::model::write_parameters $file $parameters \
         "Krevo model parameters at the $corner corner, fitted by bench/model.tcl\non the transistors of the macro, \"make model-params\" copies them into model/"
@@ -211,9 +221,11 @@ try {
     puts "model: transistors trim to code $transistor_code, the model to code $model_code"
 
     # Compare the trimmed outputs where the fit has no point, then the
-    # untrimmed outputs at codes that it has no point at
-    set worst [compare $file trimmed [lmap point $check_points {list $model_code $transistor_code {*}$point}]]
-    set code_worst [compare $file codes [lmap point $code_points {list [lindex $point 0] {*}$point}]]
+    # untrimmed outputs and iptat at codes that it has no point at
+    set worst [compare $file trimmed \
+        [lmap point $check_points {list $model_code $transistor_code {*}$point}] $outputs]
+    set code_worst [compare $file codes \
+        [lmap point $code_points {list [lindex $point 0] {*}$point}] [list {*}$outputs iptat]]
     krevo::run::stop
 
     # Compare the model's standby wake-ups with the transistors' at the
@@ -221,7 +233,7 @@ try {
     set model_wakes [krevo::model::wakes $file {{0 1} {31 1}} $work]
     set standby_worst 0.0
     foreach code {0 31} {
-        set model_time [dict get $model_wakes "$code 1"]
+        set model_time [dict get $model_wakes "$code 1" outputs]
         set transistor_time [dict get $standby $code]
         if {!($transistor_time > 0.0)} {
             error "the transistors' standby wake-up at code $code is $transistor_time ns"
@@ -236,6 +248,8 @@ try {
     puts "model_code = $model_code"
     puts [format "wake_ns = %.2f" [dict get $parameters wake_ns]]
     puts [format "standby_wake_ns = %.2f" [dict get $parameters standby_wake_ns]]
+    puts [format "ptat_wake_ns = %.2f" [dict get $parameters ptat_wake_ns]]
+    puts [format "ptat_standby_wake_ns = %.2f" [dict get $parameters ptat_standby_wake_ns]]
     puts [format "standby_agree_pct = %.4f" $standby_worst]
     puts [format "trim_dnl_lsb = %.4f" [krevo::model::trim_dnl $parameters]]
     puts [format "agree_pct = %.4f" $worst]

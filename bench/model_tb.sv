@@ -10,20 +10,21 @@ module model_tb;
     logic       standby = 1'b0;
     logic [4:0] trim = 5'd16;
     logic       test_en = 1'b1;
-    real        isink0, isink1, isink2, isink3, isource0, isource1, itest;
+    real        isink0, isink1, isink2, isink3, isource0, isource1, itest, iptat;
 
     krevo_bias dut (
         .vdd(vdd), .temp(temp), .pd_n(pd_n), .standby(standby), .trim(trim), .test_en(test_en),
         .isink0(isink0), .isink1(isink1), .isink2(isink2), .isink3(isink3),
-        .isource0(isource0), .isource1(isource1), .itest(itest)
+        .isource0(isource0), .isource1(isource1), .itest(itest), .iptat(iptat)
     );
 
     // Read each point as "code vdd temp" and print the outputs in uA, then
-    // each wake as "code standby" and print the wake time in ns
+    // each wake as "code standby" and print the wake times in ns of the
+    // outputs and of iptat
     initial begin : run_points
         string path, line;
         int file, code, flag, fields, count;
-        real supply, celsius, released;
+        real supply, celsius, released, outputs_up, ptat_up;
         bit any;
 
         any = 1'b0;
@@ -47,9 +48,9 @@ module model_tb;
                 vdd = supply;
                 temp = celsius;
                 #10;
-                $display("point %0d %.4f %.2f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", code, supply, celsius,
+                $display("point %0d %.4f %.2f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", code, supply, celsius,
                          isink0 * 1e6, isink1 * 1e6, isink2 * 1e6, isink3 * 1e6,
-                         isource0 * 1e6, isource1 * 1e6, itest * 1e6);
+                         isource0 * 1e6, isource1 * 1e6, itest * 1e6, iptat * 1e6);
                 count++;
             end
             $fclose(file);
@@ -76,13 +77,21 @@ module model_tb;
                 #20000;
                 pd_n = 1'b1;
                 released = $realtime;
+                outputs_up = -1.0;
+                ptat_up = -1.0;
                 fork : wait_wake
-                    wait (isink0 != 0.0);
+                    begin
+                        fork
+                            begin wait (isink0 != 0.0); outputs_up = $realtime - released; end
+                            begin wait (iptat != 0.0); ptat_up = $realtime - released; end
+                        join
+                    end
                     #20000;
                 join_any
                 disable wait_wake;
-                if (isink0 == 0.0) $fatal(1, "model_tb: no wake within 20 us at code %0d", code);
-                $display("wake %0d %0d %.3f", code, flag, $realtime - released);
+                if (outputs_up < 0.0 || ptat_up < 0.0)
+                    $fatal(1, "model_tb: no wake within 20 us at code %0d", code);
+                $display("wake %0d %0d %.3f %.3f", code, flag, outputs_up, ptat_up);
                 count++;
             end
             $fclose(file);

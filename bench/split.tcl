@@ -3,7 +3,8 @@
 
 # Writes two copies of the top level for the benches that read inner
 # currents or break the core loop: krevo_split, with 0 V ammeters in the
-# array pin (the core current) and in the start-up cell's injector pin, and
+# array pin (the core current), in the PTAT loop's resistor pin and in both
+# start-up cells' injector pins, and
 # krevo_loop, with the core's mirror gate (vpgm) and its diode side (vpg)
 # on ports of their own, where the loop bench breaks the loop. Both
 # come from netlist/krevo_bias.spice, so they wire the leaves exactly as the
@@ -25,6 +26,8 @@ set variants {
         {
             xrtrim   rs   rs_array {Vcore %s rs_array 0}
             xstartup inj  inj      {Vinj inj %s 0}
+            xptat    vr   vr_ptat  {Vptat %s vr_ptat 0}
+            xptstart inj  inj_ptat {Vptinj inj_ptat %s 0}
         }
         {}
     }

@@ -50,9 +50,12 @@ Adrive [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb]
 
 Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
+* the analysis temperature, which sets iptat's expected value
+Btemp celsius 0 v=temper
+
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
-+ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) i(v.xtb.xfix.vidd)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) i(v.xtb.xfix.viptat) v(celsius) i(v.xtb.xfix.vidd)
 + v(xtb.pd_n) v(xtb.standby) v(ready) v(vddd)
 * 10 ns maximum step, read on a 1 ns grid, as in the wakeup bench
 tran 1n 21u 0 10n
@@ -72,9 +75,12 @@ let settle = 0
 let margin = 1e9
 let final_error_pct = 0
 
+* iptat, the last output, settles to its PTAT value at this temperature
+let ptat_ua = 10*(v(celsius)[0] + 273.15)/300.15
+
 * Wake-ups at codes 16, 0 and 31 from standby, then the one after the
 * abort. A dead output would settle at once, so at code 16 its final value
-* is held to 10 uA as well.
+* is held to 10 uA as well (iptat to its PTAT value).
 foreach window 0 1 2 3
   if $window = 3
     let start = 17.9e-6
@@ -91,14 +97,20 @@ foreach window 0 1 2 3
   * final values 2.5 us after the window starts, and the last time in the
   * window outside 1% of each output's final value
   let late = 0
-  foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+  let index = 0
+  foreach pin visink0 visink1 visink2 visink3 visource0 visource1 viptat
     meas tran final find i(v.xtb.xfix.$pin) at=$&stop
     let last = vecmax((abs(i(v.xtb.xfix.$pin)/final - 1) gt 0.01)*inside*time)
     if last > late
       let late = last
     end
+    let index = index + 1
+    let target = 10
+    if index = 7
+      let target = ptat_ua
+    end
     if $window = 0
-      let pin_error = abs(abs(final)*1e6 - 10)*10
+      let pin_error = abs(abs(final)*1e6/target - 1)*100
       if pin_error > final_error_pct
         let final_error_pct = pin_error
       end

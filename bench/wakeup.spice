@@ -51,9 +51,12 @@ Adrive [d_pd_n d_ready d_t4 d_t3 d_t2 d_t1 d_t0 d_ten d_sb]
 
 Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
 
+* the analysis temperature, which sets iptat's expected value
+Btemp celsius 0 v=temper
+
 .control
 save i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
-+ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) v(xtb.pd_n) v(ready) v(vddd)
++ i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) i(v.xtb.xfix.viptat) v(celsius) v(xtb.pd_n) v(ready) v(vddd)
 * 10 ns maximum step, read on a 1 ns grid so that the 1% crossing is
 * interpolated rather than taken at the last simulated point
 tran 1n 18u 0 10n
@@ -61,6 +64,9 @@ linearize
 let half = v(vddd)[0]/2
 let settle = 0
 let margin = 1e9
+
+* iptat, the last output, settles to its PTAT value at this temperature
+let ptat_ua = 10*(v(celsius)[0] + 273.15)/300.15
 
 * The wake time scales with the core current, so the lowest and highest
 * codes are run beside the middle one.
@@ -77,13 +83,19 @@ foreach window 2 1 0
   * time in the window outside 1% of each output's final value
   let late = 0
   let final_error_pct = 0
-  foreach pin visink0 visink1 visink2 visink3 visource0 visource1
+  let index = 0
+  foreach pin visink0 visink1 visink2 visink3 visource0 visource1 viptat
     meas tran final find i(v.xtb.xfix.$pin) at=$&stop
     let last = vecmax((abs(i(v.xtb.xfix.$pin)/final - 1) gt 0.01)*inside*time)
     if last > late
       let late = last
     end
-    let pin_error = abs(abs(final)*1e6 - 10)*10
+    let index = index + 1
+    let target = 10
+    if index = 7
+      let target = ptat_ua
+    end
+    let pin_error = abs(abs(final)*1e6/target - 1)*100
     if pin_error > final_error_pct
       let final_error_pct = pin_error
     end
@@ -104,7 +116,8 @@ let ready_margin_ns = margin
 print settle_ns ready_margin_ns
 
 * A dead output would settle at once, so at code 16, the first window and
-* the last one read, its final value is held to 10 uA as well.
+* the last one read, its final value is held to 10 uA as well (iptat to
+* its PTAT value).
 print final_error_pct
 .endc
 .end

@@ -6,8 +6,8 @@ set out [file join build crossings]
 file mkdir $out
 
 # Each block's shortest bench: the outputs, start-up, the loop, the trim
-# switch, the wake-up from deep power-down and from standby
-set benches {bias startup loop switch wakeup standby}
+# switch, the wake-up from deep power-down and from standby, the PTAT output
+set benches {bias startup loop switch wakeup standby ptat}
 
 # Temperature, supply and digital-supply crossings on the macro's corners,
 # then the process crossings of their own configuration

@@ -39,3 +39,27 @@ device krevo_bank {MS0 MS1 MS2 MS3 MST} nmos -gmid 8 -id 10u -l 9.5u -vds 0.28
 device krevo_bank {MC0 MC1 MC2 MC3 MCT} nmos -gmid 16 -id 10u -l 1u -vds 0.2 -vsb 0.3
 device krevo_bank {MP0 MP1} pmos -gmid 8 -id 10u -l 2.75u -vds 0.25
 device krevo_bank {MPC0 MPC1} pmos -gmid 11.5 -id 10u -l 1u -vds 0.3 -vsb 0.3
+
+# PTAT loop pair, near weak inversion at the loop current, and its copies
+device krevo_ptat MP1 pmos -gmid 21.83 -id 1.25u -l 1u -vds 0.4
+scaled krevo_ptat MP2 pmos -of MP1 -count 16 -id 1.25u -vds 0.5 -vsb 0.1
+scaled krevo_ptat {MPB MPO} pmos -of MP1 -count 1 -id 1.25u -vds 0.3
+
+# PTAT loop mirror, each side under a self-cascode that holds the two drains together
+device krevo_ptat MN4 nmos -gmid 6.3 -id 1.25u -l 8u -vds 0.15
+scaled krevo_ptat MN3 nmos -of MN4 -count 1 -id 1.25u -vds 0.15
+device krevo_ptat MN4C nmos -gmid 23.03 -id 1.25u -l 3u -vds 0.3 -vsb 0.15
+scaled krevo_ptat MN3C nmos -of MN4C -count 1 -id 1.25u -vds 0.5 -vsb 0.15
+
+# PTAT output copy cascode, its gate set by the vpc diode
+device krevo_ptat MPOC pmos -gmid 19.62 -id 1.25u -l 0.5u -vds 0.3 -vsb 0.2
+
+# PTAT output diode and sink, eight units under self-cascodes of the same ratio
+device krevo_ptat MNO nmos -gmid 4.1 -id 1.25u -l 4u -vds 0.1
+scaled krevo_ptat MO nmos -of MNO -count 8 -id 10u -vds 0.1
+device krevo_ptat MNOC nmos -gmid 13.3 -id 1.25u -l 1u -vds 0.4 -vsb 0.1
+scaled krevo_ptat MOC nmos -of MNOC -count 8 -id 10u -vds 0.4 -vsb 0.1
+
+# PTAT cascode bias diodes
+device krevo_ptat {MNV MNX} nmos -gmid 4 -id 1.25u -l 4u -vds 0.65
+device krevo_ptat MPD pmos -gmid 5.8 -id 1.25u -l 2u -vds 0.65

@@ -1,9 +1,9 @@
 Crossing runs
 =============
 
-The specification's ranges allow combinations that the three sign-off corners do not reach: a hot slow part on a low supply, a cold fast part on a high one, MOS and passives at opposite extremes, skewed MOS, and a digital supply equal to vdd. Each block's shortest bench and both wake-ups ran once at each of these crossings, outside CI, with ``make crossings`` (crossings/run.tcl) on 2026-12-26, on the extracted macro and leaves with the same decks, seeds and sample counts as the sign-off runs. The startup column comes from a second run of the startup bench alone (``tclsh crossings/run.tcl startup``), after the deck's solver was changed, as doc/failures.rst describes. The temperature and supply crossings use the sign-off corners with ``--at``, and the process crossings use the corners of crossings/krevo_crossings.toml. The run writes every row's verdict to build/crossings/summary.txt.
+The specification's ranges allow combinations that the three sign-off corners do not reach: a hot slow part on a low supply, a cold fast part on a high one, MOS and passives at opposite extremes, skewed MOS, and a digital supply equal to vdd. Each block's shortest bench and both wake-ups ran once at each of these crossings, outside CI, with ``make crossings`` (crossings/run.tcl) on 2026-12-26, on the extracted macro and leaves with the same decks, seeds and sample counts as the sign-off runs. The startup column comes from a second run of the startup bench alone (``tclsh crossings/run.tcl startup``), after the deck's solver was changed, as doc/failures.rst describes. Those runs drew the earlier, stacked floorplan without the PTAT leaf. Once the floorplan was compacted and the PTAT leaf placed, the wakeup, standby and ptat benches ran again at every crossing (``tclsh crossings/run.tcl wakeup standby ptat``, 2026-12-26), and their columns come from that run. The bias, startup, loop and switch columns were not run again on the compact floorplan, so they do not cover the PTAT loop's start at the crossings. The temperature and supply crossings use the sign-off corners with ``--at``, and the process crossings use the corners of crossings/krevo_crossings.toml. The run writes every row's verdict to build/crossings/summary.txt.
 
-The benches are bias (the outputs at code 16, for every block on the output path), startup (10 mismatch samples, for the core and the start-up cell), loop (the core loop), switch (the trim array's MSB switch), wakeup (codes 16, 0 and 31 from deep power-down, with the controller) and standby (codes 16, 0 and 31 and an aborted wake from standby, with the controller).
+The benches are bias (the outputs at code 16, for every block on the output path), startup (10 mismatch samples, for the core and the start-up cell), loop (the core loop), switch (the trim array's MSB switch), wakeup (codes 16, 0 and 31 from deep power-down, with the controller), standby (codes 16, 0 and 31 and an aborted wake from standby, with the controller) and ptat (iptat's slope, value and supply movement at code 16).
 
 .. list-table::
    :header-rows: 1
@@ -17,6 +17,9 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - MSB switch in Ru (0.1)
      - Wake-up from deep power-down (1.5 us)
      - Wake-up from standby (500 ns)
+     - PTAT slope (5%)
+     - PTAT value (20%)
+     - PTAT over supply (3%)
    * - ss, 85 C, 1.08 V, rsil wcs
      - 16.5%
      - 7.25 uA
@@ -24,8 +27,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 6.83 uA
      - 0.359
      - 0.055
-     - 980.5 ns
-     - 321.5 ns
+     - 992.5 ns
+     - 328.5 ns
+     - 1.75%
+     - 12.56%
+     - 1.21%
    * - ff, -40 C, 1.32 V, rsil bcs
      - 25.7%
      - 10.78 uA
@@ -33,8 +39,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 10.00 uA
      - 0.402
      - 0.050
-     - 652.5 ns
-     - 202.5 ns
+     - 733.5 ns
+     - 261.5 ns
+     - 0.91%
+     - 12.42%
+     - 1.04%
    * - ff, 85 C, 1.08 V, rsil bcs
      - 15.6%
      - 9.84 uA
@@ -42,8 +51,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 9.45 uA
      - 0.370
      - 0.048
-     - 842.5 ns
-     - 262.5 ns
+     - 843.5 ns
+     - 268.5 ns
+     - 0.52%
+     - 12.42%
+     - 1.42%
    * - slow with vddd = vdd = 1.08 V
      - 14.4%
      - 7.62 uA
@@ -51,8 +63,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 6.85 uA
      - 0.388
      - 0.072
-     - 829.7 ns
-     - 256.5 ns
+     - 836.5 ns
+     - 265.5 ns
+     - 1.75%
+     - 12.56%
+     - 1.16%
    * - fast with vddd = vdd = 1.32 V
      - 17.5%
      - 9.94 uA
@@ -60,8 +75,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 9.58 uA
      - 0.369
      - 0.039
-     - 568.5 ns
-     - 261.5 ns
+     - 709.5 ns
+     - 267.5 ns
+     - 0.91%
+     - 12.42%
+     - 1.42%
    * - ss MOS, rsil and cap bcs, 27 C, 1.2 V
      - 18.2%
      - 10.20 uA
@@ -69,8 +87,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 9.53 uA
      - 0.389
      - 0.069
-     - 661.5 ns
-     - 239.5 ns
+     - 728.5 ns
+     - 246.5 ns
+     - 1.66%
+     - 9.45%
+     - 1.23%
    * - ff MOS, rsil and cap wcs, 27 C, 1.2 V
      - 13.7%
      - 7.46 uA
@@ -78,8 +99,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 7.00 uA
      - 0.364
      - 0.037
-     - 806.5 ns
-     - 280.5 ns
+     - 808.5 ns
+     - 286.5 ns
+     - 1.19%
+     - 9.95%
+     - 1.05%
    * - sf, 27 C, 1.2 V
      - 0.7%
      - 8.59 uA
@@ -87,8 +111,11 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 8.03 uA
      - 0.375
      - 0.047
-     - 751.5 ns
-     - 260.5 ns
+     - 766.5 ns
+     - 267.5 ns
+     - 0.79%
+     - 1.55%
+     - 1.02%
    * - fs, 27 C, 1.2 V
      - 0.2%
      - 8.64 uA
@@ -96,11 +123,14 @@ The benches are bias (the outputs at code 16, for every block on the output path
      - 8.10 uA
      - 0.376
      - 0.056
-     - 759.5 ns
-     - 262.5 ns
+     - 771.5 ns
+     - 269.5 ns
+     - 1.44%
+     - 1.30%
+     - 1.08%
 
-Every row holds at every crossing. The start-up rows are the lowest of 10 samples (the injector the highest), and the startup bench runs at code 0, where the core current is lowest. The row that bounds the untrimmed error at 5% binds at tt alone, so the run's summary marks it missed at each crossing where the error is above 5%, where only the 30% row applies. The standby current row binds at tt alone as well: the crossings read from 28.4 uA (ss, 85 C, 1.08 V) to 44.0 uA (ff, -40 C, 1.32 V), and 40.4 uA at ss MOS with rsil bcs.
+Every row holds at every crossing. The start-up rows are the lowest of 10 samples (the injector the highest), and the startup bench runs at code 0, where the core current is lowest. The row that bounds the untrimmed error at 5% binds at tt alone, so the run's summary marks it missed at each crossing where the error is above 5%, where only the 30% row applies. The standby current row binds at tt alone as well: on the compact floorplan the crossings read up to 46.8 uA (ff, -40 C, 1.32 V), and 43.4 uA at ss MOS with rsil bcs. The row that bounds iptat's value at 12% binds at tt alone too, and the summary marks it missed at the crossings on the slow and fast corners, where only the 20% row applies.
 
-The slowest wake-up from deep power-down is 980.5 ns, at ss, 85 C and 1.08 V with code 31, where ready still follows the last output by 514.9 ns. The slowest wake-up from standby is 321.5 ns at the same crossing, with code 0. Both wake-ups ran at ss MOS with rsil and cap bcs, where the wakeup bench used not to finish (doc/failures.rst).
+The slowest wake-up from deep power-down is 992.5 ns, at ss, 85 C and 1.08 V, where ready still follows the last output by 510.3 ns. The slowest wake-up from standby is 328.5 ns at the same crossing. iptat settles last in the wake from deep power-down at the sign-off corners. The PTAT rows hold with the most room at the skewed crossings, since iptat's value follows rppd, whose extremes the slow and fast corners carry.
 
 The two process crossings bracket the trim reach: ss MOS with rsil bcs leaves the outputs 18.2% low at code 16 and ff MOS with rsil wcs 13.7% high, inside the range that codes 31 and 0 cover at typical (about +24% and -18%).

@@ -114,3 +114,30 @@ Start-up bench solver
 ---------------------
 
 After the standby change, the startup bench with KLU took over 8 minutes a sample at fast on the extracted macro (``signoff sim signoff/krevo.toml startup --corner fast``, stopped), and at ff, -40 C, 1.32 V and at ss MOS with rsil bcs one sample in ten stopped with "timestep too small" on an internal node of the kit buffer that drives pd_n, at 0.23 ms and 0.37 ms into the 1 ms ramp, with vddd near 0.3 V (``make crossings``). A scratch copy of the failing sample stopped at the same point with the sparse solver alone, and passed with reltol 1e-4, with a 0.5 us step, or with a 1 TOhm shunt on every node. The deck now uses the sparse solver with reltol 1e-4, which keeps the circuit as it is, and each corner's ten samples take under 4 minutes (``signoff sim signoff/krevo.toml startup --corner C``, 2026-12-26).
+
+PTAT leaf, first cut
+--------------------
+
+The first PTAT leaf was a constant-gm loop with a 1:16 PMOS pair over 20 rppd units, a plain 2/16 um NMOS mirror, and an output taken from a copy of the mirror's diode branch. On the leaf bench it gave 8.20 uA at tt and 27 C against 10 uA, a slope I(85 C)/I(-40 C) of 1.612 at tt and 1.645 at slow against 1.536, a supply movement of 3.42% at slow, and 12.0 nA on iptat in standby at fast (``signoff sim signoff/krevo_ptat.toml ptat_leaf --corner C --schematic``, 2026-12-26). A wake from standby took 718 ns at tt and a cold wake 1059 ns. The plain mirror let MN3 take the supply step and bent the slope through its drain voltage, and switching the output's diode branch kicked vnt at every wake. The loop mirror now has a self-cascode on each side, the resistor is 13 rppd units, and the output copies MP1 through a cascode biased from the loop, so the loop itself never switches. A foot switch under the output diode and a pull of its gate to vdd keep iptat under 0.01 nA in standby. The extracted leaf then gives 9.86 uA, a slope of 1.552 and 0.95% over the supply at tt, and a wake from standby in 173 ns (``signoff run signoff/krevo_ptat.toml``, 2026-12-26). With the first cut in place, the logic bench failed 24 checks, because the model's fitted iptat wake from standby (about 720 ns on the schematic) fell after the controller's 16-edge count, so iptat was still 0 A when ready rose (``signoff sim signoff/krevo.toml logic``, 2026-12-26). The reworked leaf wakes from standby in 145 ns to 195 ns on the extracted macro, and the logic bench passes with its checks unchanged. These were runs of the leaf alone and of the logic bench, not attempts at the macro's rows.
+
+The output's switched nets first ran beside vnt in the leaf's layout, and the extracted wake from standby was 303 ns at slow against 210 ns once those tracks were moved away from it.
+
+PTAT bench at -40 C
+-------------------
+
+The ptat bench first took its cold and hot points with ``op`` after ``option temp``. At -40 C the operating point did not converge on the schematic at tt, through gmin and source stepping, while the 27 C point beside it did (``signoff sim signoff/krevo.toml ptat --corner tt --schematic``, 2026-12-26). The bench now reaches each end with a ``dc temp`` sweep that starts from the solved 27 C point. In the macro's sign-off run on the extracted macro, the last point, 27 C and 1.2 V after the slow corner's -40 C and 1.08 V, then converged only through ngspice's transient fallback, which signoff notes as a possibly floating node (``signoff run signoff/krevo.toml``, 2026-12-26). The value read was the same as the model bench's operating point, 8.744 uA, but the bench now reaches that point with a supply sweep from 1.08 V at 27 C, which converges directly at every corner.
+
+rppd in the top's GDS
+---------------------
+
+The first compact top failed LVS with the PTAT leaf placed: Magic reads the leaves' GDS to place them and dropped the EXTBlock layer that marks the rppd body, so the extracted top saw no resistor. The top now reads every leaf read-only, and its GDS carries the leaves exactly as they were written.
+
+Finger width
+------------
+
+A device whose width and finger count are both integers in the netlist (w=4u, ng=8) was drawn with fingers of 0 um, because the layout's finger width was an integer division. It is now a floating-point division.
+
+Loop bench port
+---------------
+
+The macro's first sign-off run with the PTAT output gave no loop figure at any corner: ngspice stopped with "Too few parameters for subcircuit type krevo_loop", because the loop bench's instance of the split top still had the old port list without iptat (``signoff run signoff/krevo.toml``, 2026-12-26). The instance now carries iptat with a 1 kOhm hold like the other sinks, and the loop gain peak is 0.376 at tt, 0.388 at slow and 0.369 at fast, as before (``signoff sim signoff/krevo.toml loop --corner C``, 2026-12-26).

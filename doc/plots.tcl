@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Datasheet plots
 #
-# Writes doc/current_temperature.png, doc/current_supply.png, doc/wakeup.png,
-# doc/standby.png and doc/trim_codes.png from ngspice runs of the schematic
+# Writes doc/current_temperature.png, doc/current_supply.png,
+# doc/ptat_temperature.png, doc/wakeup.png, doc/standby.png,
+# doc/trim_codes.png and doc/noise.png from ngspice runs of the schematic
 # netlists at the typical corner. Run it with make plots.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,7 +26,7 @@ set header ".lib $models/cornerMOSlv.lib mos_tt
 .lib $models/cornerCAP.lib cap_typ
 .include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 "
-foreach cell {krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank} {
+foreach cell {krevo_inputs krevo_core krevo_rtrim krevo_startup krevo_casgen krevo_bank krevo_ptat} {
     append header ".include $root/build/xschem/$cell.spice\n"
 }
 append header ".include $root/netlist/krevo_bias.spice
@@ -86,6 +87,28 @@ plot current_temperature "set xlabel 'temperature (C)'
 set ylabel 'output current (uA)'
 set title 'Untrimmed outputs at code 16, 1.2 V, typical'
 plot '$work/current_temperature.dat' using 1:2 with lines lw 2 title 'isink0', '' using 3:4 with lines lw 2 title 'isource0'"
+
+# iptat against temperature at 1.2 V, beside the ideal PTAT line
+# Each sweep starts from the solved 27 C point, since the PTAT loop's
+# operating point at -40 C does not always converge from nothing.
+simulate ptat_temperature "Vsup vsup 0 1.2
+$drive
+Vsb sb_in 0 0
+Xtb vsup vddd pdn_in sb_in t4 t3 t2 t1 t0 ten_in krevo_tb
+.control
+save i(v.xtb.xfix.viptat)
+dc temp 27 -40 -1
+wrdata $work/ptat_cold.dat (-i(v.xtb.xfix.viptat)*1e6)
+dc temp 27 85 1
+wrdata $work/ptat_temperature.dat (-i(v.xtb.xfix.viptat)*1e6)
+.endc
+.end" ptat_temperature.dat
+plot ptat_temperature "set xlabel 'temperature (C)'
+set ylabel 'iptat (uA)'
+set title 'PTAT output at 1.2 V, typical, untrimmed'
+set key left top
+set xrange \[-40:85\]
+plot '$work/ptat_cold.dat' using 1:2 with lines lw 2 lc 1 title 'iptat', '$work/ptat_temperature.dat' using 1:2 with lines lw 2 lc 1 notitle, 10*(x+273.15)/300.15 with lines dt 2 lc 2 title '10 uA (T / 300.15 K)'"
 
 # Output current against supply, vdd and vddd together, code 16
 set supplyBody "Vsup vsup 0 1.2
@@ -226,3 +249,39 @@ set ylabel 'itest (uA)'
 set title 'Trim characteristic at 1.2 V, 27 C, typical'
 set xrange \[-1:32\]
 plot '$work/trim_codes.dat' using 1:(-\$2*1e6) with linespoints lw 2 pt 7 title 'itest', 10 with lines dt 2 title '10 uA'"
+
+# Output noise density at code 16, from the noise bench itself
+# The bench writes noise_NAME.dat into the folder that ngspice runs in, one
+# file for each output in its list, so every output it lists gets a curve.
+set channel [open [file join $root bench noise.spice] r]
+set noiseDeck [read $channel]
+close $channel
+
+# Drop its title and includes, and ask it for the spectra
+set noiseBody [join [lrange [split $noiseDeck \n] 1 end] \n]
+regsub -all -line {^\.include \$ROOT/.*$} $noiseBody {} noiseBody
+if {[regsub -line {^\.param spectra=0$} $noiseBody {.param spectra=1} noiseBody] != 1} {
+    error "bench/noise.spice has no .param spectra=0 line to set"
+}
+
+# Run it in the work folder, without spectra left from an earlier run
+file delete {*}[glob -nocomplain [file join $work noise_*.dat]]
+set here [pwd]
+cd $work
+simulate noise ".param vdd=1.2 vddd=1.2
+$noiseBody" noise_isink0.dat
+cd $here
+
+# Plot every spectrum that it wrote
+set curves {}
+foreach data [lsort [glob [file join $work noise_*.dat]]] {
+    set output [string range [file rootname [file tail $data]] 6 end]
+    lappend curves "'$data' using 1:(\$2*1e12) with lines lw 2 title '$output'"
+}
+plot noise "set logscale xy
+set xlabel 'frequency (Hz)'
+set ylabel 'current noise density (pA/rtHz)'
+set title 'Output noise at code 16, 1.2 V, 27 C, typical, schematic'
+set xrange \[1e3:1e7\]
+set format x '%.0s%c'
+plot [join $curves {, }]"

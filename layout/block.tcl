@@ -32,7 +32,7 @@ proc device_nets {netlist} {
 proc finger_width {device} {
     global sizes
     set size [dict get $sizes $device]
-    set width [expr {[dict get $size w] / [dict get $size ng]}]
+    set width [expr {double([dict get $size w]) / [dict get $size ng]}]
     if {abs($width - [snap $width]) > 1e-6} {
         error "finger_width: $device has fingers of $width um, off the 5 nm grid; change its ng"
     }

@@ -3,8 +3,10 @@
 set cell krevo_bank
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# Mirror rows: each device is two drain-centred finger pairs, placed
-# mirror-symmetric about the row centre between a dummy at each end
+# Mirror rows: each device is two drain-centred finger pairs. The half
+# order fills one row and its reverse a second row across the drain tracks,
+# so that every device shares one centroid, and each row has a dummy at
+# each end.
 set nmos_half {MNQ0 MNB0 MS0 MNB1 MS1 MST MS2 MNB2 MS3 MNB3 MNQ1}
 set nmos_drain {MNQ0 nq MNQ1 nq MNB0 na MNB1 na MNB2 na MNB3 na MS0 s0 MS1 s1 MS2 s2 MS3 s3 MST st}
 set pmos_half {MP0 MPQ0 MP1 MPQ1 MP0 MPQ0 MP1 MPQ1 MP0 MPQ0 MP1 MPQ1}
@@ -45,9 +47,20 @@ set pmos_islands {
 set risers {isink0 isink1 isink2 isink3 itest vbn vbp vcn vct ten ten_b pd pd_b vcp isource0 isource1 pdd s0 s1 s2 s3 st}
 set sources {s0 s1 s2 s3 st}
 
-# Draw a mirror row and take each drain to its track. Returns the row, with
+# Check that the two rows of a mirror draw every finger of each device
+proc pair_check {sizes half} {
+    foreach device [lsort -unique $half] {
+        set drawn [expr {4 * [llength [lsearch -all $half $device]]}]
+        if {[dict get $sizes $device ng] != $drawn} {
+            error "pair_check: $device has ng=[dict get $sizes $device ng], but the rows draw $drawn fingers of it"
+        }
+    }
+}
+
+# Draw the first or second part of a mirror, the half order or its
+# reverse, as a row, and take each drain to its track. Returns the row, with
 # the drains' spans and the span of its live gates.
-proc pair_row {kind side edge x0 sizes half drains tracks tie} {
+proc pair_row {kind side edge x0 sizes half drains tracks tie part} {
     set sign [expr {$side eq "down" ? -1 : 1}]
     set order [concat $half [lreverse $half]]
     set gates [list $tie]
@@ -58,13 +71,15 @@ proc pair_row {kind side edge x0 sizes half drains tracks tie} {
     }
     lappend gates $tie
     lappend ends $tie
-    lassign [unit $sizes [lsort -unique $half]] length width
-    foreach device [lsort -unique $half] {
-        set drawn [expr {4 * [llength [lsearch -all $half $device]]}]
-        if {[dict get $sizes $device ng] != $drawn} {
-            error "pair_row: $device has ng=[dict get $sizes $device ng], but the row draws $drawn fingers of it"
-        }
-    }
+
+    # Keep the part's devices between the two dummies
+    set count [llength $half]
+    set from [expr {$part eq "first" ? 0 : $count}]
+    set order [lrange $order $from [expr {$from + $count - 1}]]
+    set gates [concat [list $tie] [lrepeat [expr {2 * $count}] bus] [list $tie]]
+    set ends [concat [lrange $ends 0 1] [lrange $ends [expr {2 + 2 * $from}] [expr {1 + 2 * ($from + $count)}]] [list $tie]]
+
+    lassign [unit $sizes [lsort -unique $order]] length width
     set row [fingers $kind $side $edge $x0 $length $width $gates $ends]
 
     set spans [dict create]
@@ -190,23 +205,29 @@ foreach {name devices source drain gate} [concat $nmos_islands $pmos_islands] {
 }
 
 # Stack the rows from the bottom edge. The NMOS mirror gate pads sit 0.27 um
-# above the wide vss rail, and each stack of source vias 0.8 um past the last
-# mirror track.
+# above the wide vss rail, the second mirror row mirrors the first across
+# the drain tracks, and the stack of source vias sits 1.2 um over its rail.
 set y(vss_rail) {0 1.0}
 set y(mirror_n) 1.9
 set y(tracks_n) [tracks [expr {$y(mirror_n) + $width_n + 0.6}] {s0 s1 s2 s3 st na nq}]
-set y(stack_n) [expr {[last_track $y(tracks_n)] + 0.8}]
+set y(mirror_nb) [expr {[last_track $y(tracks_n)] + 0.6 + $width_n}]
+set y(vss_mid) [list [expr {$y(mirror_nb) + 0.9}] [expr {$y(mirror_nb) + 1.9}]]
+set y(stack_n) [expr {[lindex $y(vss_mid) 1] + 1.2}]
 set y(cascode_n) [expr {$y(stack_n) + 1.55}]
 set y(tracks_c) [tracks [expr {$y(cascode_n) + $tallest + 0.6}] {isink0 isink1 isink2 isink3 itest vbn vbp vcn vct ten ten_b pd}]
 set y(tie_rail) [list [expr {[last_track $y(tracks_c)] + 0.44}] [expr {[last_track $y(tracks_c)] + 1.44}]]
 
-# The PMOS block mirrors that stack downwards from its upper vdd rail
-set y(well) [expr {[last_track $y(tracks_n)] + 0.34}]
+# The PMOS block mirrors that stack downwards from its upper vdd rail. Its
+# tracks keep their place against the NMOS cascode tracks, since the risers'
+# order relies on it.
+set y(well) [expr {$y(stack_n) - 0.46}]
 set y(vdd_low) [list [expr {$y(well) + 0.3}] [expr {$y(well) + 1.3}]]
 set y(tracks_o) [tracks [expr {[lindex $y(vdd_low) 1] + 0.5}] {isource0 isource1 vbp vcn vct ten_b pd_b pdd sbt s0 s1 s2 s3 st}]
 set y(cascode_p) [expr {[last_track $y(tracks_o)] + 0.65 + $tallest}]
 set y(stack_p) [expr {$y(cascode_p) + 1.55}]
-set y(tracks_p) [tracks [expr {$y(stack_p) + 0.8}] {p0 p1 pq}]
+set y(vdd_mid) [list [expr {$y(stack_p) + 0.6}] [expr {$y(stack_p) + 1.45}]]
+set y(mirror_pb) [expr {[lindex $y(vdd_mid) 1] + 0.855}]
+set y(tracks_p) [tracks [expr {$y(mirror_pb) + $width_p + 0.6}] {p0 p1 pq}]
 set y(mirror_p) [expr {[last_track $y(tracks_p)] + 0.6 + $width_p}]
 set y(vdd_high) [list [expr {$y(mirror_p) + 0.855}] [expr {$y(mirror_p) + 1.705}]]
 set top [snap [expr {[lindex $y(vdd_high) 1] + 0.35}]]
@@ -214,17 +235,24 @@ set top [snap [expr {[lindex $y(vdd_high) 1] + 0.35}]]
 puts "layout: drawing $cell"
 load $cell
 
-# NMOS mirror row over the substrate ties along the bottom edge
+# NMOS mirror rows over the substrate ties along the bottom edge and under
+# a tie row of their own. The upper row is one region along, so that no
+# drain strip of one row meets a drain strip of the other.
+pair_check $sizes $nmos_half
 set tie [expr {[lindex $y(vss_rail) 1] - 0.05}]
-set row_n [pair_row n down $y(mirror_n) 2.0 $sizes $nmos_half $nmos_drain $y(tracks_n) $tie]
-set row_end [expr {[dict get $row_n right] + 0.81}]
+set row_n [pair_row n down $y(mirror_n) 2.0 $sizes $nmos_half $nmos_drain $y(tracks_n) $tie first]
+set shift_n [expr {[lindex [dict get $row_n regions] 1] - [lindex [dict get $row_n regions] 0]}]
+set tie [expr {[lindex $y(vss_mid) 0] + 0.05}]
+set row_nb [pair_row n up $y(mirror_nb) [expr {2.0 + $shift_n}] $sizes $nmos_half $nmos_drain $y(tracks_n) $tie second]
+set row_end [expr {[dict get $row_nb right] + 0.81}]
 ptap_row 0 $row_end {*}$y(vss_rail)
-puts "layout: NMOS mirror row of [llength [dict get $row_n gates]] fingers, [format %.2f [row_length $row_n]] um"
+ptap_row 0 $row_end {*}$y(vss_mid)
+puts "layout: NMOS mirror rows of [llength [dict get $row_n gates]] fingers, [format %.2f [row_length $row_n]] um"
 
 # NMOS cascodes and switches
 set tie [expr {[lindex $y(tie_rail) 0] + 0.05}]
 set row_c [island_row n down $y(cascode_n) 3.0 $sizes $nmos_islands vcn $y(tracks_c) $y(tracks_n) $y(stack_n) [list vss $tie]]
-set nmos_spans [spans_merge [dict get $row_n spans] [dict get $row_c drops]]
+set nmos_spans [spans_merge [spans_merge [dict get $row_n spans] [dict get $row_nb spans]] [dict get $row_c drops]]
 set upper [dict get $row_c uses]
 
 # Join the vcn gates and lift them in the first gap between two islands
@@ -254,25 +282,33 @@ foreach net $risers index [range 0 [llength $risers]] {
 }
 set well_left [expr {[dict get $riser_x [lindex $risers end]] + 2.5}]
 
-# PMOS mirror row under the upper vdd rail, its gate bus run out to the vbp riser
+# PMOS mirror rows under the upper vdd rail and over a tie row of their
+# own, the lower one region along, their gate buses run out to the vbp riser
+pair_check $sizes $pmos_half
 set tie [expr {[lindex $y(vdd_high) 0] + 0.05}]
-set row_p [pair_row p up $y(mirror_p) [expr {$well_left + 1.0}] $sizes $pmos_half $pmos_drain $y(tracks_p) $tie]
-m2_line [dict get $riser_x vbp] [lindex [dict get $row_p live] 1] [dict get $row_p bus]
-puts "layout: PMOS mirror row of [llength [dict get $row_p gates]] fingers, [format %.2f [row_length $row_p]] um"
+set row_p [pair_row p up $y(mirror_p) [expr {$well_left + 1.0}] $sizes $pmos_half $pmos_drain $y(tracks_p) $tie first]
+set shift_p [expr {[lindex [dict get $row_p regions] 1] - [lindex [dict get $row_p regions] 0]}]
+set tie [expr {[lindex $y(vdd_mid) 1] - 0.05}]
+set row_pb [pair_row p down $y(mirror_pb) [expr {$well_left + 1.0 + $shift_p}] $sizes $pmos_half $pmos_drain $y(tracks_p) $tie second]
+foreach row [list $row_p $row_pb] {
+    m2_line [dict get $riser_x vbp] [lindex [dict get $row live] 1] [dict get $row bus]
+}
+puts "layout: PMOS mirror rows of [llength [dict get $row_p gates]] fingers, [format %.2f [row_length $row_p]] um"
 
 # PMOS cascodes and switches, their vcp bus run out to its riser
 set tie [expr {[lindex $y(vdd_low) 1] - 0.05}]
 set row_o [island_row p up $y(cascode_p) [expr {$well_left + 1.0}] $sizes $pmos_islands vcp $y(tracks_o) $y(tracks_p) $y(stack_p) [list vdd $tie]]
-set pmos_spans [spans_merge [dict get $row_p spans] [dict get $row_o drops]]
+set pmos_spans [spans_merge [spans_merge [dict get $row_p spans] [dict get $row_pb spans]] [dict get $row_o drops]]
 set lower [dict get $row_o uses]
 set bus_o [dict get $row_o bus]
 m2_line [dict get $riser_x vcp] [lindex [dict get $row_o common] end] $bus_o
 
 # Draw the well with a vdd tie row above and below, joined at the right end
-set pmos_end [expr {max([dict get $row_p right], [dict get $row_o end])}]
+set pmos_end [expr {max([dict get $row_pb right], [dict get $row_o end])}]
 set well_right [expr {$pmos_end + 2.5}]
 paint_box nwell $well_left $y(well) $well_right $top
 ntap_row [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] {*}$y(vdd_low)
+ntap_row [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] {*}$y(vdd_mid)
 ntap_row [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] {*}$y(vdd_high)
 m1_box [expr {$pmos_end + 1.0}] [lindex $y(vdd_low) 0] [expr {$pmos_end + 1.8}] [lindex $y(vdd_high) 1]
 puts "layout: PMOS block from [format %.2f $well_left] to [format %.2f $well_right] um"
@@ -298,12 +334,13 @@ foreach {uses tracks} [list $upper $y(tracks_c) $lower $y(tracks_o)] {
 }
 
 # Risers: each joins its tracks and buses, and a pin's runs to the top edge
-set taps [dict create vbn [dict get $row_n bus] vbp [dict get $row_p bus] vcp $bus_o]
+set taps [dict create vbn [list [dict get $row_n bus] [dict get $row_nb bus]] \
+    vbp [list [dict get $row_p bus] [dict get $row_pb bus]] vcp [list $bus_o]]
 foreach net $risers {
     set x [dict get $riser_x $net]
     set stops {}
     if {[dict exists $taps $net]} {
-        lappend stops [dict get $taps $net]
+        lappend stops {*}[dict get $taps $net]
     }
     if {[dict exists $upper $net]} {
         lappend stops [track $y(tracks_c) $net]

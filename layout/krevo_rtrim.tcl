@@ -2,44 +2,7 @@
 
 set cell krevo_rtrim
 source [file join [file dirname [file normalize [info script]]] block.tcl]
-
-
-# Read the rsil units of a netlist: name, both ends, w and l in um
-proc resistor_units {netlist} {
-    set found [dict create]
-    foreach line [netlist_lines $netlist] {
-        if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rsil\s.*\mw=([0-9.]+)u\s+l=([0-9.]+)u} $line \
-                -> name top bottom body w l]} {
-            dict set found [string toupper $name] [dict create top $top bottom $bottom w $w l $l]
-        }
-    }
-    return $found
-}
-
-# Fill a region with vias, each metal 0.1 um past the cuts
-proc via_region {level x1 y1 x2 y2} {
-    set metals [dict get {1 {m1 m2} 2 {m2 m3} 3 {m3 m4}} $level]
-    foreach metal $metals {
-        paint_box $metal $x1 $y1 $x2 $y2
-    }
-    paint_box via$level [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc m4_line {x1 x2 y} {
-    paint_box m4 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
-}
-
-# One rsil unit with its body from y up, a row of contacts in each head
-proc rsil_unit {x y width length} {
-    set right [expr {$x + $width}]
-    set upper [expr {$y + $length}]
-    paint_box poly $x [expr {$y - 0.43}] $right [expr {$upper + 0.43}]
-    paint_box nres $x $y $right $upper
-    paint_box pc [expr {$x + 0.07}] [expr {$y - 0.36}] [expr {$right - 0.07}] [expr {$y - 0.2}]
-    paint_box pc [expr {$x + 0.07}] [expr {$upper + 0.2}] [expr {$right - 0.07}] [expr {$upper + 0.36}]
-    m1_box $x [expr {$y - 0.42}] $right [expr {$y - 0.14}]
-    m1_box $x [expr {$upper + 0.14}] $right [expr {$upper + 0.42}]
-}
+source [file join [file dirname [file normalize [info script]]] resistors.tcl]
 
 # Take a head out through a neck of Metal1 to a wider landing from 0.8 um
 # to depth past the body's end. levels 1 stops on Metal2; levels 3 stacks
@@ -112,7 +75,7 @@ proc switch_pair {device x0 base} {
 
 # Take the sizes and nets from the schematic's netlist
 leaf_devices $cell
-set units [resistor_units $netlist]
+set units [resistor_units $netlist rsil]
 
 # Check the array against the netlist: segments from vdd, R0, two dummies
 set segments {4 16 3 8 2 4 1 2 0 1}
@@ -234,19 +197,11 @@ set field_top [expr {$field_y + $unit_length}]
 
 # Draw the units side by side, a dummy at each end
 foreach index [range 0 [expr {$last + 2}]] {
-    rsil_unit [unit_x $index] $field_y $unit_width $unit_length
+    resistor_unit nres [unit_x $index] $field_y $unit_width $unit_length
 }
 
 # Join the heads along the chain
-foreach index [range 1 $last] {
-    set x1 [unit_x $index]
-    set x2 [expr {[unit_x [expr {$index + 1}]] + $unit_width}]
-    if {$index % 2} {
-        m1_box $x1 [expr {$field_top + 0.14}] $x2 [expr {$field_top + 0.42}]
-    } else {
-        m1_box $x1 [expr {$field_y - 0.42}] $x2 [expr {$field_y - 0.14}]
-    }
-}
+join_heads 1 $last $unit_width $field_y $field_top
 m1_box [unit_x 0] [expr {$field_y - 0.42}] [expr {[unit_x 1] + $unit_width}] [expr {$field_y - 0.14}]
 
 # Plan the risers on Metal3 and Metal4. The switch nets keep one order from

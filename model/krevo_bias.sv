@@ -17,7 +17,8 @@ module krevo_bias #(
     output real        isink3,
     output real        isource0,
     output real        isource1,
-    output real        itest
+    output real        itest,
+    output real        iptat
 );
 
     localparam real VDD_REF  = 1.2;
@@ -31,7 +32,14 @@ module krevo_bias #(
     localparam int STANDBY_WAKE_NS = 2;
     localparam int TRIM_G          = 3;
     localparam int PER_OUTPUT      = TRIM_G + BITS;
-    localparam int PARAMETERS      = PER_OUTPUT + 5 * OUTPUTS;
+    localparam int PTAT_UA         = PER_OUTPUT + 5 * OUTPUTS;
+    localparam int PTAT_WAKE_NS    = PTAT_UA + 1;
+    localparam int PTAT_STANDBY_NS = PTAT_UA + 2;
+    localparam int PTAT_SUPPLY1    = PTAT_UA + 3;
+    localparam int PTAT_SUPPLY2    = PTAT_UA + 4;
+    localparam int PTAT_TEMP1      = PTAT_UA + 5;
+    localparam int PTAT_TEMP2      = PTAT_UA + 6;
+    localparam int PARAMETERS      = PTAT_UA + 7;
     real  value [0:PARAMETERS-1];
     logic loaded = 1'b0;
 
@@ -45,6 +53,12 @@ module krevo_bias #(
     int         wake_token = -1;
     logic       woken = 1'b0;
     logic       settled;
+    real        ptat_start = 0.0;
+    real        ptat_delay;
+    int         ptat_token = -1;
+    logic       ptat_woken = 1'b0;
+    logic       loop_settled;
+    logic       ptat_settled;
 
     // Output order of every per-output table
     function automatic string output_name(input int k);
@@ -66,6 +80,13 @@ module krevo_bias #(
         if (index == WAKE_NS) return "wake_ns";
         if (index == STANDBY_WAKE_NS) return "standby_wake_ns";
         if (index < PER_OUTPUT) return $sformatf("trim_g%0d", index - TRIM_G);
+        if (index == PTAT_UA) return "ptat_ua";
+        if (index == PTAT_WAKE_NS) return "ptat_wake_ns";
+        if (index == PTAT_STANDBY_NS) return "ptat_standby_wake_ns";
+        if (index == PTAT_SUPPLY1) return "supply1_iptat";
+        if (index == PTAT_SUPPLY2) return "supply2_iptat";
+        if (index == PTAT_TEMP1) return "temp1_iptat";
+        if (index == PTAT_TEMP2) return "temp2_iptat";
         name = output_name((index - PER_OUTPUT) % OUTPUTS);
         case ((index - PER_OUTPUT) / OUTPUTS)
             0: return {"ratio_", name};
@@ -101,6 +122,17 @@ module krevo_bias #(
         return core_current(code) * per_output(0, k)
             * (1.0 + per_output(1, k) * dv + per_output(2, k) * dv * dv)
             * (1.0 + per_output(3, k) * dt + per_output(4, k) * dt * dt) * 1e-6;
+    endfunction
+
+    // PTAT output in amperes
+    // Its own loop sets it, so it takes neither the core current nor the code.
+    function automatic real ptat_current(input real supply, input real celsius);
+        real dv, dt;
+        dv = supply - VDD_REF;
+        dt = celsius - TEMP_REF;
+        return value[PTAT_UA]
+            * (1.0 + value[PTAT_SUPPLY1] * dv + value[PTAT_SUPPLY2] * dv * dv)
+            * (1.0 + value[PTAT_TEMP1] * dt + value[PTAT_TEMP2] * dt * dt) * 1e-6;
     endfunction
 
     // Wake times against code
@@ -164,6 +196,8 @@ module krevo_bias #(
             $fatal(1, "krevo_bias: %s gives %0d of the %0d parameters", path, given, PARAMETERS);
         if (!(value[CORE_UA] > 0.0) || !(value[WAKE_NS] > 0.0) || !(value[STANDBY_WAKE_NS] > 0.0))
             $fatal(1, "krevo_bias: %s needs a positive core_ua, wake_ns and standby_wake_ns", path);
+        if (!(value[PTAT_UA] > 0.0) || !(value[PTAT_WAKE_NS] > 0.0) || !(value[PTAT_STANDBY_NS] > 0.0))
+            $fatal(1, "krevo_bias: %s needs a positive ptat_ua, ptat_wake_ns and ptat_standby_wake_ns", path);
         loaded = 1'b1;
     end
 
@@ -171,10 +205,13 @@ module krevo_bias #(
     // Only the delayed token of the current generation sets woken, so an
     // aborted wake never completes. pd_n, standby and trim can change at one
     // instant in any order, so the wake is decided again on every event at
-    // the instant pd_n rose.
+    // the instant pd_n rose. The PTAT loop runs in the same modes as the core
+    // but ignores the code, and its output keeps wake times of its own.
     always @(pd_n or standby or trim or loaded) begin
-        // Restart the core's settling when it starts or takes a new code
+        // Restart the core's settling when it starts or takes a new code,
+        // and the PTAT loop's when it starts
         if (loaded && (pd_n === 1'b1 || standby === 1'b1)) begin
+            if (!core_on) ptat_start = $realtime;
             if (!core_on || trim !== core_code) core_start = $realtime;
             core_on = 1'b1;
         end else begin
@@ -187,6 +224,7 @@ module krevo_bias #(
             wake_generation = wake_generation + 1;
             wake_start = -1.0;
             woken = 1'b0;
+            ptat_woken = 1'b0;
         end else if (wake_start < 0.0 || wake_start == $realtime) begin
             // Wake from a settled core in the standby time, otherwise cold
             wake_start = $realtime;
@@ -194,6 +232,11 @@ module krevo_bias #(
             core_settled = $realtime - core_start >= wake_time(trim);
             wake_delay = core_settled ? standby_wake_time(trim) : wake_time(trim);
             wake_token <= #(wake_delay) wake_generation;
+
+            // Likewise for the PTAT loop
+            loop_settled = $realtime - ptat_start >= value[PTAT_WAKE_NS];
+            ptat_delay = loop_settled ? value[PTAT_STANDBY_NS] : value[PTAT_WAKE_NS];
+            ptat_token <= #(ptat_delay) wake_generation;
         end
     end
 
@@ -201,10 +244,15 @@ module krevo_bias #(
         if (wake_token == wake_generation) woken = 1'b1;
     end
 
+    always @(ptat_token) begin
+        if (ptat_token == wake_generation) ptat_woken = 1'b1;
+    end
+
     assign settled = loaded && pd_n === 1'b1 && woken;
+    assign ptat_settled = loaded && pd_n === 1'b1 && ptat_woken;
 
     // Output currents, zero in power-down and until the wake time has passed
-    always @(settled or trim or vdd or temp or test_en) begin
+    always @(settled or ptat_settled or trim or vdd or temp or test_en) begin
         isink0   = settled ? output_current(0, trim, vdd, temp) : 0.0;
         isink1   = settled ? output_current(1, trim, vdd, temp) : 0.0;
         isink2   = settled ? output_current(2, trim, vdd, temp) : 0.0;
@@ -212,6 +260,7 @@ module krevo_bias #(
         isource0 = settled ? output_current(4, trim, vdd, temp) : 0.0;
         isource1 = settled ? output_current(5, trim, vdd, temp) : 0.0;
         itest    = settled && test_en === 1'b1 ? output_current(6, trim, vdd, temp) : 0.0;
+        iptat    = ptat_settled ? ptat_current(vdd, temp) : 0.0;
     end
 
 endmodule

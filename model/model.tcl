@@ -3,6 +3,7 @@
 namespace eval krevo::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable outputs {isink0 isink1 isink2 isink3 isource0 isource1 itest}
+    variable ptat iptat
     variable bits 5
     variable vdd_ref 1.2
     variable temp_ref 27.0
@@ -53,19 +54,20 @@ proc krevo::model::reading {table code supply temperature name} {
 
 # Fit the parameters to a table of readings in uA
 # The table maps [key code vdd temp] to a dict of core_ua and one entry for
-# each output. The trim shares come from the single-bit codes, the mirror
-# ratios from code 16, and the supply and temperature terms are the
-# quadratics through each output's three points at code 16. Both wake times
-# are in ns at code 16.
-proc krevo::model::fit {table wake_ns standby_wake_ns} {
+# each output and for iptat. The trim shares come from the single-bit codes,
+# the mirror ratios from code 16, and the supply and temperature terms are
+# the quadratics through each output's three points at code 16. iptat is
+# fitted on the same points as an absolute current, since its own loop sets
+# it. The wake times are in ns at code 16, the outputs' then iptat's.
+proc krevo::model::fit {table wake_ns standby_wake_ns ptat_wake_ns ptat_standby_wake_ns} {
     variable outputs
+    variable ptat
     variable bits
     variable vdd_ref
     variable temp_ref
-    variable supply_points
-    variable temp_points
 
-    foreach {label time} [list "wake time" $wake_ns "standby wake time" $standby_wake_ns] {
+    foreach {label time} [list "wake time" $wake_ns "standby wake time" $standby_wake_ns \
+            "iptat wake time" $ptat_wake_ns "iptat standby wake time" $ptat_standby_wake_ns] {
         if {![string is double -strict $time] || !($time > 0.0)} {
             error "$label \"$time\" ns is not a positive number"
         }
@@ -83,24 +85,39 @@ proc krevo::model::fit {table wake_ns standby_wake_ns} {
     foreach name $outputs {
         set centre [reading $table 16 $vdd_ref $temp_ref $name]
         dict set parameters ratio_$name [expr {$centre / $core16}]
+        set parameters [dict merge $parameters [terms $table $name $centre]]
+    }
 
-        # Supply and temperature quadratics through three points each
-        foreach {term points} [list supply $supply_points temp $temp_points] {
-            set pairs {}
-            foreach point $points {
-                if {$term eq "supply"} {
-                    set value [reading $table 16 $point $temp_ref $name]
-                    lappend pairs [expr {$point - $vdd_ref}]
-                } else {
-                    set value [reading $table 16 $vdd_ref $point $name]
-                    lappend pairs [expr {$point - $temp_ref}]
-                }
-                lappend pairs [expr {$value / $centre - 1.0}]
+    set centre [reading $table 16 $vdd_ref $temp_ref $ptat]
+    dict set parameters ptat_ua $centre
+    dict set parameters ptat_wake_ns $ptat_wake_ns
+    dict set parameters ptat_standby_wake_ns $ptat_standby_wake_ns
+    return [dict merge $parameters [terms $table $ptat $centre]]
+}
+
+# Fit the supply and temperature quadratics of one output through three
+# points each, relative to its value at 1.2 V and 27 C
+proc krevo::model::terms {table name centre} {
+    variable vdd_ref
+    variable temp_ref
+    variable supply_points
+    variable temp_points
+    set parameters {}
+    foreach {term points} [list supply $supply_points temp $temp_points] {
+        set pairs {}
+        foreach point $points {
+            if {$term eq "supply"} {
+                set value [reading $table 16 $point $temp_ref $name]
+                lappend pairs [expr {$point - $vdd_ref}]
+            } else {
+                set value [reading $table 16 $vdd_ref $point $name]
+                lappend pairs [expr {$point - $temp_ref}]
             }
-            lassign [quadratic {*}$pairs] first second
-            dict set parameters ${term}1_$name $first
-            dict set parameters ${term}2_$name $second
+            lappend pairs [expr {$value / $centre - 1.0}]
         }
+        lassign [quadratic {*}$pairs] first second
+        dict set parameters ${term}1_$name $first
+        dict set parameters ${term}2_$name $second
     }
     return $parameters
 }
@@ -177,6 +194,7 @@ proc krevo::model::worst_difference {model transistors names} {
 # Write the parameter file that the model reads
 proc krevo::model::write_parameters {file parameters header} {
     variable outputs
+    variable ptat
     variable bits
     set names {core_ua wake_ns standby_wake_ns}
     for {set b 0} {$b < $bits} {incr b} {
@@ -187,6 +205,7 @@ proc krevo::model::write_parameters {file parameters header} {
             lappend names ${term}_$name
         }
     }
+    lappend names ptat_ua ptat_wake_ns ptat_standby_wake_ns supply1_$ptat supply2_$ptat temp1_$ptat temp2_$ptat
     set channel [open $file w]
     foreach line [split $header \n] {
         puts $channel "# $line"
@@ -223,6 +242,7 @@ proc krevo::model::session {parameters option lines work label} {
 # Each point is a code, vdd and temperature.
 proc krevo::model::run {parameters points work label} {
     variable outputs
+    variable ptat
     set text [krevo::model::session $parameters points $points $work $label]
     set readings {}
     foreach line [split $text \n] {
@@ -231,7 +251,7 @@ proc krevo::model::run {parameters points work label} {
         }
         set code [lindex $line 1]
         set values {}
-        foreach name $outputs value [lrange $line 4 end] {
+        foreach name [list {*}$outputs $ptat] value [lrange $line 4 end] {
             if {![string is double -strict $value]} {
                 error "the model printed $name = \"$value\" at code $code"
             }
@@ -245,9 +265,10 @@ proc krevo::model::run {parameters points work label} {
     return $readings
 }
 
-# Run the model's wake-ups and return the wake time in ns of each
+# Run the model's wake-ups and return the wake times in ns of each
 # Each wake is a code and a standby flag, taken after a sleep long enough
-# for the core to settle. The answer maps "code flag" to the time.
+# for the core to settle. The answer maps "code flag" to a dict of the
+# outputs' time and iptat's.
 proc krevo::model::wakes {parameters wakes work} {
     set text [krevo::model::session $parameters wakes $wakes $work wakes]
     set times {}
@@ -255,11 +276,13 @@ proc krevo::model::wakes {parameters wakes work} {
         if {[lindex $line 0] ne "wake"} {
             continue
         }
-        lassign $line - code flag time
-        if {![string is double -strict $time] || !($time > 0.0)} {
-            error "the model printed a wake time \"$time\" at code $code"
+        lassign $line - code flag outputs ptat
+        foreach time [list $outputs $ptat] {
+            if {![string is double -strict $time] || !($time > 0.0)} {
+                error "the model printed a wake time \"$time\" at code $code"
+            }
         }
-        dict set times "$code $flag" $time
+        dict set times "$code $flag" [dict create outputs $outputs iptat $ptat]
     }
     if {[dict size $times] != [llength $wakes]} {
         error "the model answered [dict size $times] of [llength $wakes] wake-ups"

@@ -1,7 +1,7 @@
 * Krevo bias macro, top level
 
 .subckt krevo_bias vdd vss pd_n standby trim4 trim3 trim2 trim1 trim0 test_en
-+ isink0 isink1 isink2 isink3 isource0 isource1 itest
++ isink0 isink1 isink2 isink3 isource0 isource1 itest iptat
 
 * input stages
 * pdd is high only in deep power-down, with pd_n and standby both low
@@ -17,5 +17,12 @@ Xstartup vdd vss vpg vng pdd krevo_startup
 Xcasgen vdd vss vpg vng vbn vcn vbp vcp pd pd_b pdd pdd_b krevo_casgen
 Xbank vdd vss vbn vcn vbp vcp ten ten_b pd pd_b pdd
 + isink0 isink1 isink2 isink3 isource0 isource1 itest krevo_bank
+
+* PTAT output for the VCO, a loop of its own with its own copy of the
+* start-up cell. Like the core it runs in standby, so both take pdd; its
+* output branch takes the plain pd. vr, the resistor's rail end, is its own
+* port so that the split top can put an ammeter in the loop.
+Xptat vdd vss vdd vpt vnt iptat pd pd_b pdd pdd_b krevo_ptat
+Xptstart vdd vss vpt vnt pdd krevo_startup
 
 .ends krevo_bias
