@@ -4,17 +4,6 @@ set cell krevo_ptat
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 source [file join [file dirname [file normalize [info script]]] resistors.tcl]
 
-# Take a head out through a Metal1 neck to a via stack, up to Metal3 for
-# levels 2 and Metal4 for levels 3
-proc head_stack {x1 x2 side edge levels} {
-    set sign [expr {$side eq "bottom" ? -1 : 1}]
-    m1_box $x1 [expr {$edge + $sign * 0.14}] $x2 [expr {$edge + $sign * 0.9}]
-    foreach level [range 1 [expr {$levels + 1}]] {
-        via_region $level $x1 [expr {$edge + $sign * 0.8}] $x2 [expr {$edge + $sign * 1.6}]
-    }
-    return [expr {$edge + $sign * 1.2}]
-}
-
 # Take the sizes and nets from the schematic's netlist
 leaf_devices $cell
 set units [resistor_units $netlist rppd]
@@ -77,10 +66,6 @@ set field_x [snap [expr {[dict get $block right] + 2.0}]]
 set field_y [snap [expr {($top - $unit_length) / 2.0}]]
 set field_top [expr {$field_y + $unit_length}]
 set count [llength $chain]
-proc unit_x {index} {
-    global field_x pitch
-    return [snap [expr {$field_x + $pitch * $index}]]
-}
 set right [snap [expr {[unit_x $count] + 1.4}]]
 if {$field_y < 2.6 || $field_top > $top - 3.2} {
     error "layout: the $unit_length um units do not fit the block's [format %.2f $top] um"
@@ -95,7 +80,7 @@ join_heads 0 [expr {$count - 1}] $unit_width $field_y $field_top
 # Run vr from the first top head up to its pin on Metal3
 set x1 [unit_x 0]
 set x2 [expr {$x1 + $unit_width}]
-head_stack $x1 $x2 top $field_top 2
+head_stack [list $x1 $x2] [list $x1 $x2] top $field_top 1.6 2
 paint_box m3 $x1 [expr {$field_top + 0.8}] $x2 $top
 pin vr m3 $x1 [expr {$top - 0.3}] $x2 $top
 
@@ -104,9 +89,9 @@ set last [expr {$count - 1}]
 set x1 [unit_x $last]
 set x2 [expr {$x1 + $unit_width}]
 if {$last % 2} {
-    set landing [head_stack $x1 $x2 top $field_top 3]
+    set landing [head_stack [list $x1 $x2] [list $x1 $x2] top $field_top 1.6 3]
 } else {
-    set landing [head_stack $x1 $x2 bottom $field_y 3]
+    set landing [head_stack [list $x1 $x2] [list $x1 $x2] bottom $field_y 1.6 3]
 }
 set riser [dict get $block risers $tail]
 set track [dict get $block tracks p $tail]

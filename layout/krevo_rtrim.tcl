@@ -4,21 +4,6 @@ set cell krevo_rtrim
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 source [file join [file dirname [file normalize [info script]]] resistors.tcl]
 
-# Take a head out through a neck of Metal1 to a wider landing from 0.8 um
-# to depth past the body's end. levels 1 stops on Metal2; levels 3 stacks
-# Via1 to Via3 over the whole landing, so that the riser runs on Metal3 and
-# Metal4 in parallel.
-proc head_stack {neck wide side edge depth levels} {
-    set sign [expr {$side eq "bottom" ? -1 : 1}]
-    set out [list apply {{edge sign distance} {expr {$edge + $sign * $distance}}} $edge $sign]
-    lassign $neck x1 x2
-    lassign $wide left right
-    m1_box $x1 [{*}$out 0.14] $x2 [{*}$out 0.9]
-    foreach level [range 1 [expr {$levels + 1}]] {
-        via_region $level $left [{*}$out 0.8] $right [{*}$out $depth]
-    }
-}
-
 # Substrate tie column under a Metal1 strip, the twin of ptap_row
 proc ptap_column {x1 x2 y1 y2} {
     set middle [expr {($x1 + $x2) / 2.0}]
@@ -138,10 +123,6 @@ set unit_length [lindex $lengths 0]
 set pitch 1.6
 set field_x 2.0
 set depth 4.0
-proc unit_x {index} {
-    global field_x pitch
-    return [snap [expr {$field_x + $pitch * $index}]]
-}
 set field_right [expr {[unit_x [expr {$last + 1}]] + $unit_width}]
 
 # Take each tap's neck, the head that joins its two units

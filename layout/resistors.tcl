@@ -52,3 +52,25 @@ proc join_heads {from to width bottom top} {
         }
     }
 }
+
+# x of a unit's left edge, from the field's origin and the unit pitch
+proc unit_x {index} {
+    global field_x pitch
+    return [snap [expr {$field_x + $pitch * $index}]]
+}
+
+# Take a head out through a neck of Metal1 to a wider landing from 0.8 um
+# to depth past the body's end. levels 1 stops on Metal2; levels 3 stacks
+# Via1 to Via3 over the whole landing, so that the riser runs on Metal3 and
+# Metal4 in parallel. Returns the middle of the landing.
+proc head_stack {neck wide side edge depth levels} {
+    set sign [expr {$side eq "bottom" ? -1 : 1}]
+    set out [list apply {{edge sign distance} {expr {$edge + $sign * $distance}}} $edge $sign]
+    lassign $neck x1 x2
+    lassign $wide left right
+    m1_box $x1 [{*}$out 0.14] $x2 [{*}$out 0.9]
+    foreach level [range 1 [expr {$levels + 1}]] {
+        via_region $level $left [{*}$out 0.8] $right [{*}$out $depth]
+    }
+    return [{*}$out [expr {($depth + 0.8) / 2.0}]]
+}
