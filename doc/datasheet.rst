@@ -211,7 +211,7 @@ The wakeup bench runs the same sequence on the extracted macro with the controll
      - 709.5 ns
      - 785.8 ns
 
-iptat is the last output to settle at every code and corner, since its loop runs on 1.25 uA and starts from its own clamp, so the three codes give the same figure. The six trimmed outputs settle earlier: 726.5 ns at tt (code 0) and 583.5 ns at fast (code 31), the slowest of the three codes, from a scratch copy of the sign-off's decks with iptat left out of the settle. The same copy at slow was stopped after 15 minutes at 0.29 us of its 18 us, so there is no six-output figure at slow. Before the floorplan was compacted and the PTAT output added, the six outputs settled in 758.5 ns at tt, 829.5 ns at slow and 569.5 ns at fast on the stacked macro (``signoff run signoff/krevo.toml`` of the standby release, 2026-12-26). The specification bounds the wake-up at 1.5 us, and its stretch goal of 0.5 us is not met from deep power-down. Standby is the mode for short sleeps.
+iptat is the last output to settle at every code and corner, since its loop runs on 1.25 uA and starts from its own clamp, so the three codes give the same figure. The six trimmed outputs settle earlier: 726.5 ns at tt (code 0) and 583.5 ns at fast (code 31), the slowest of the three codes, from a scratch copy of the sign-off's decks on the extracted macro with iptat left out of the settle, run with ngspice on 2026-12-26. The same copy at slow was stopped after 15 minutes at 0.29 us of its 18 us, so there is no six-output figure at slow. Before the floorplan was compacted and the PTAT output added, the six outputs settled in 758.5 ns at tt, 829.5 ns at slow and 569.5 ns at fast on the stacked macro (``signoff run signoff/krevo.toml`` of the standby release, 2026-12-26). The specification bounds the wake-up at 1.5 us, and its stretch goal of 0.5 us is not met from deep power-down. Standby is the mode for short sleeps.
 
 The crossings in doc/crossings.rst run the same bench where the specification's ranges reach past the sign-off corners. The slowest is 992.5 ns at ss, 85 C and 1.08 V, where ready still follows the last output by 510.3 ns (``tclsh crossings/run.tcl wakeup standby ptat``, 2026-12-26, on the compact floorplan). From standby the slowest is 328.5 ns, at the same crossing.
 

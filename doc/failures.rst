@@ -130,12 +130,12 @@ The ptat bench first took its cold and hot points with ``op`` after ``option tem
 rppd in the top's GDS
 ---------------------
 
-The first compact top failed LVS with the PTAT leaf placed: Magic reads the leaves' GDS to place them and dropped the EXTBlock layer that marks the rppd body, so the extracted top saw no resistor. The top now reads every leaf read-only, and its GDS carries the leaves exactly as they were written.
+The first compact top failed LVS with the PTAT leaf placed: Magic reads the leaves' GDS to place them and dropped the EXTBlock layer that marks the rppd body, so the extracted top saw no resistor (``signoff run signoff/krevo_bias.toml --only drc,lvs``, 2026-12-26). The top now reads every leaf read-only, and its GDS carries the leaves exactly as they were written.
 
 Finger width
 ------------
 
-A device whose width and finger count are both integers in the netlist (w=4u, ng=8) was drawn with fingers of 0 um, because the layout's finger width was an integer division. It is now a floating-point division.
+A device whose width and finger count are both integers in the netlist (w=4u, ng=8) was drawn with fingers of 0 um, because the layout's finger width was an integer division (``make build/layout/krevo_ptat.gds``, 2026-12-26, where the PTAT leaf's sink first had w=4u and ng=8). It is now a floating-point division.
 
 Loop bench port
 ---------------
