@@ -54,13 +54,15 @@ let ptat_1us_ua = abs(ptat1)*1e6
 let ptat_injector_na = abs(ptinj1)*1e9
 print core_1us_ua injector_na outputs_min_ua ptat_1us_ua ptat_injector_na
 
-* 1 ms ramp at a 1 us maximum step, read 3 us after it ends
+* 1 ms ramp at a 0.5 us maximum step, read 3 us after it ends. At a 1 us
+* step one sample at ff, -40 C and 1.32 V stopped with "timestep too small"
+* in the pd_n buffer as the PTAT loop started, at 0.32 V of supply.
 alterparam ramp=1m
 reset
 save i(v.xtb.xdut.vcore) i(v.xtb.xdut.vinj) i(v.xtb.xdut.vptat) i(v.xtb.xdut.vptinj)
 + i(v.xtb.xfix.visink0) i(v.xtb.xfix.visink1) i(v.xtb.xfix.visink2) i(v.xtb.xfix.visink3)
 + i(v.xtb.xfix.visource0) i(v.xtb.xfix.visource1) i(v.xtb.xfix.viptat)
-tran 10n 1.003m 0 1u
+tran 10n 1.003m 0 0.5u
 meas tran core2 find i(v.xtb.xdut.vcore) at=1.003m
 meas tran inj2 find i(v.xtb.xdut.vinj) at=1.003m
 meas tran out20 find i(v.xtb.xfix.visink0) at=1.003m

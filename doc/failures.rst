@@ -115,6 +115,8 @@ Start-up bench solver
 
 After the standby change, the startup bench with KLU took over 8 minutes a sample at fast on the extracted macro (``signoff sim signoff/krevo.toml startup --corner fast``, stopped), and at ff, -40 C, 1.32 V and at ss MOS with rsil bcs one sample in ten stopped with "timestep too small" on an internal node of the kit buffer that drives pd_n, at 0.23 ms and 0.37 ms into the 1 ms ramp, with vddd near 0.3 V (``make crossings``). A scratch copy of the failing sample stopped at the same point with the sparse solver alone, and passed with reltol 1e-4, with a 0.5 us step, or with a 1 TOhm shunt on every node. The deck now uses the sparse solver with reltol 1e-4, which keeps the circuit as it is, and each corner's ten samples take under 4 minutes (``signoff sim signoff/krevo.toml startup --corner C``, 2026-12-26).
 
+On the compact floorplan with the PTAT leaf, the same trap came back at ff, -40 C and 1.32 V: sample 5 of ten stopped with "timestep too small" on the internal node of the kit buffer that drives pd_n, at 0.244 ms into the 1 ms ramp, at 0.32 V of supply (``tclsh crossings/run.tcl bias startup loop switch``, 2026-12-26). A probe of that sample (scratch) shows the core starting at 0.23 ms and the PTAT loop at 0.243 ms, so the step was being cut for the PTAT loop's start when the buffer's internal node, at 44 uV, failed to converge. The same deck passed with an ideal source in place of the buffer, with the trapezoidal method, with the default reltol, with abstol 1e-12, and with a 0.5 us or 0.2 us maximum step (scratch, 1 ms ramp only). The 0.5 us step, which had also passed the two earlier cases of this trap, keeps the circuit, the solver and the tolerances as they are; in scratch runs of the ramp all ten samples at that crossing passed with it. The startup bench's 1 ms ramp now runs at a 0.5 us maximum step. It then met every row at all nine crossings (``tclsh crossings/run.tcl startup``, 2026-12-26) and gave the same figures as before at tt, slow and fast, to the digits printed (``signoff sim signoff/krevo.toml startup --corner C``, 2026-12-26), in about 3 minutes a corner on eight cores.
+
 PTAT leaf, first cut
 --------------------
 

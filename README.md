@@ -91,7 +91,7 @@ The figures below come from `signoff run signoff/krevo.toml` in `bash .ci/run` o
 
 The top's own configuration, `signoff run signoff/krevo_bias.toml`, checks DRC and LVS on every leaf and the top, judges the wake-up again on the extracted macro (835.5 ns at slow) and runs the project's rule measure: the largest distance from an N+ area to a substrate tie is 8.55 um against 20 um, and the smallest margin beside a wide metal line is 0.005 um with no violation. Every leaf's own configuration ends SIGNOFF PASS on the extracted leaf. The PTAT leaf's own configuration, signoff/krevo_ptat.toml, judges its slope, value, supply movement, leakage in both sleep modes, wake times and start on the leaf alone.
 
-The matching stretch goal is met for the sources and missed for the sinks on the 30 samples that the sign-off draws (0.517%), after the bank's mirrors were folded into two rows. A run with `signoff sim signoff/krevo.toml match --corner tt --samples 60` on 2026-12-26 gives a sigma of 0.460% for the sinks and 0.462% for the sources, so over 60 samples both hold the stretch goal. The crossing runs in doc/crossings.rst hold every row at every crossing that the specification's ranges allow, and the wakeup, standby and ptat benches ran there again on the compact floorplan. The slowest wake-up from deep power-down there is 992.5 ns (ss, 85 C, 1.08 V) and from standby 328.5 ns. The controller's clock current on vddd is given in the datasheet beside the vdd rows, from the flow's power report.
+The matching stretch goal is met for the sources and missed for the sinks on the 30 samples that the sign-off draws (0.517%), after the bank's mirrors were folded into two rows. A run with `signoff sim signoff/krevo.toml match --corner tt --samples 60` on 2026-12-26 gives a sigma of 0.460% for the sinks and 0.462% for the sources, so over 60 samples both hold the stretch goal. The crossing runs in doc/crossings.rst hold every row at every crossing that the specification's ranges allow, and every bench there ran again on the compact floorplan with the PTAT leaf. The slowest wake-up from deep power-down there is 992.5 ns (ss, 85 C, 1.08 V) and from standby 328.5 ns. The controller's clock current on vddd is given in the datasheet beside the vdd rows, from the flow's power report.
 
 ## Pins
 
