@@ -97,16 +97,16 @@ foreach window 0 1 2 3
   * final values 2.5 us after the window starts, and the last time in the
   * window outside 1% of each output's final value
   let late = 0
-  let index = 0
   foreach pin visink0 visink1 visink2 visink3 visource0 visource1 viptat
     meas tran final find i(v.xtb.xfix.$pin) at=$&stop
     let last = vecmax((abs(i(v.xtb.xfix.$pin)/final - 1) gt 0.01)*inside*time)
     if last > late
       let late = last
     end
-    let index = index + 1
+    * iptat is held to its PTAT value, found by name (strcmp gives 0)
     let target = 10
-    if index = 7
+    strcmp other_pin $pin viptat
+    if $other_pin = 0
       let target = ptat_ua
     end
     if $window = 0

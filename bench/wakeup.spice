@@ -83,16 +83,16 @@ foreach window 2 1 0
   * time in the window outside 1% of each output's final value
   let late = 0
   let final_error_pct = 0
-  let index = 0
   foreach pin visink0 visink1 visink2 visink3 visource0 visource1 viptat
     meas tran final find i(v.xtb.xfix.$pin) at=$&stop
     let last = vecmax((abs(i(v.xtb.xfix.$pin)/final - 1) gt 0.01)*inside*time)
     if last > late
       let late = last
     end
-    let index = index + 1
+    * iptat is held to its PTAT value, found by name (strcmp gives 0)
     let target = 10
-    if index = 7
+    strcmp other_pin $pin viptat
+    if $other_pin = 0
       let target = ptat_ua
     end
     let pin_error = abs(abs(final)*1e6/target - 1)*100
