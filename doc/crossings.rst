@@ -153,4 +153,4 @@ Every row holds at every crossing. The start-up rows are the lowest of 10 sample
 
 The slowest wake-up from deep power-down is 992.5 ns, at ss, 85 C and 1.08 V, where ready still follows the last output by 510.3 ns. The slowest wake-up from standby is 328.5 ns at the same crossing. iptat settles last in the wake from deep power-down at the sign-off corners. The PTAT rows hold with the most room at the skewed crossings, since iptat's value follows rppd, whose extremes the slow and fast corners carry.
 
-The two process crossings bracket the trim reach: ss MOS with rsil bcs leaves the outputs 18.2% low at code 16 and ff MOS with rsil wcs 13.7% high, inside the range that codes 31 and 0 cover at typical (about +24% and -18%).
+The two process crossings bracket the trim reach: ss MOS with rsil bcs leaves the outputs 18.2% high at code 16 and ff MOS with rsil wcs 13.7% low, inside the range that codes 0 and 31 cover at typical (about -18% and +24%).

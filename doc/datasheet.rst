@@ -183,7 +183,7 @@ Wake-up sequence
 
 .. image:: wakeup.png
 
-The timing diagram comes from ``make plots`` (doc/plots.tcl) on the schematic at typical, with the controller in Icarus through ngspice's d_cosim, as in the wakeup bench. At typical and code 16 the outputs overshoot by about 3.5% before they settle.
+The timing diagram comes from ``make plots`` (doc/plots.tcl) on the schematic at typical, with the controller in Icarus through ngspice's d_cosim, as in the wakeup bench. At typical and code 16 the six trimmed outputs overshoot by a few percent before they settle. After a wake from deep power-down, iptat first rises to several times its final value, since its loop starts with its output branch released, and then settles.
 
 The wakeup bench runs the same sequence on the extracted macro with the controller in the loop, in one transient with a wake-up at each of codes 16, 0 and 31, each loaded through the controller in power-down. The settle time counts from the rising edge of pd_n at the macro's pin, and the margin from the last output to settle until ready rises. The figures come from ``signoff sim signoff/krevo.toml wakeup --corner C`` on 2026-12-26.
 
@@ -276,7 +276,7 @@ The trim is made once, at 27 C and 1.2 V, with the outputs loaded at their speci
 
 The search stops with an error when a reading is not a finite number between 2 and 20 uA, or when the chosen code is more than one step from 10 uA, which marks a part outside the trim reach.
 
-At typical, code 16 gives 9.97 uA, code 0 gives 8.25 uA and code 31 gives 12.30 uA (schematic, ``make plots``), a reach of -17.2% to +23.4%. The largest step is 1.59% (code 23 to 24), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs. The model bench measures how evenly the steps are spaced: no step departs from the mean step by more than 0.24 LSB at any corner (model fit on the extracted macro, ``trim_dnl`` row). The reach covers ss MOS with rsil bcs (18.2% low at code 16) and ff MOS with rsil wcs (13.7% high), as doc/crossings.rst reports.
+At typical, code 16 gives 9.97 uA, code 0 gives 8.25 uA and code 31 gives 12.30 uA (schematic, ``make plots``), a reach of -17.2% to +23.4%. The largest step is 1.59% (code 23 to 24), so a trimmed part lies within about 0.8% of 10 uA before mismatch between itest and the outputs. The model bench measures how evenly the steps are spaced: no step departs from the mean step by more than 0.24 LSB at any corner (model fit on the extracted macro, ``trim_dnl`` row). The reach covers ss MOS with rsil bcs (18.2% high at code 16) and ff MOS with rsil wcs (13.7% low), as doc/crossings.rst reports.
 
 .. image:: trim_codes.png
 
@@ -646,7 +646,7 @@ The model leaves out the following:
 
 - noise of every kind
 - mismatch: outputs of one kind carry the same current, and the fit runs without mismatch
-- the settling shape: the outputs step to their value at t_wake, with no slewing and no overshoot (the transistors overshoot by about 3.5% at typical)
+- the settling shape: the outputs step to their value at t_wake, with no slewing and no overshoot (the trimmed outputs overshoot by a few percent at typical, and iptat by several times its final value after deep power-down)
 - vddd, which the fit holds at 1.2 V (the level shifters make the outputs nearly independent of it), and the supply currents
 - cross terms between supply, temperature and code, beyond what the product of the three factors gives
 - anything outside 1.08 to 1.32 V and -40 to 85 C, where no point was fitted

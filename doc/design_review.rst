@@ -71,7 +71,7 @@ The plan was reviewed by reading, with concrete cases worked through it. A secon
      - The trim reach has no reserve for the process crossings, and a part outside it is trimmed to code 0 or 31 without an error.
      - major
      - The procedure stops with an error when its final reading is more than one step from 10 uA. The array now has R0 of 83 units and steps of one unit, which reaches -17.2% to +23.4% of the code-16 current at typical with the largest step 1.59% (``make plots``, schematic), and the trim_process row trims 10 samples at the slow and fast corners.
-     - Unit tests trim-3.5 and trim-3.6 (tables several steps above and below the target). trim_process: 1.32% at worst (fast). The crossing runs put ss with rsil bcs 18.2% low and ff with rsil wcs 13.7% high at code 16, inside the reach.
+     - Unit tests trim-3.5 and trim-3.6 (tables several steps above and below the target). trim_process: 1.32% at worst (fast). The crossing runs put ss with rsil bcs 18.2% high and ff with rsil wcs 13.7% low at code 16, inside the reach.
      - yes
    * - R3
      - test_en can stay high in power-down, and its input stage then conducts with vddd 0.24 V below vdd.
